@@ -1,0 +1,60 @@
+PDK_ROOT ?= /opt/pdk
+YOSYS    ?= yosys
+PYTHON   ?= python3
+BUILD    := build
+
+HD        := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
+LIBERTY   := $(HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+KIT_SPICE := $(HD)/spice/sky130_fd_sc_hd.spice
+
+# abc writes its scratch files under TMPDIR
+export TMPDIR := /tmp
+
+.PHONY: all clean logic
+
+all: logic
+
+# LOGIC
+LOGIC_PORTS := clk start pd dec d8 d7 d6 d5 d4 d3 d2 d1 d0 smp en gclk \
+               code8 code7 code6 code5 code4 code3 code2 code1 code0 done
+
+# Only plain logic cells; no low-power, clock-tree, delay or weak variants.
+DONT_USE := -dont_use *lpflow* -dont_use *probe* -dont_use *clkbuf* -dont_use *clkinv* \
+            -dont_use *clkdly* -dont_use *dlygate* -dont_use *dlymetal* -dont_use *_0
+
+# The dlclkp instance stays a black box from the liberty file. opt after dfflibmap merges
+# the reset inverters that it adds for every flop.
+SYNTH := read_liberty -lib $(LIBERTY); \
+         read_slang rtl/sar_ctrl.sv; \
+         hierarchy -check -top sar_ctrl; \
+         synth -flatten -top sar_ctrl; \
+         dfflibmap $(DONT_USE) -liberty $(LIBERTY); \
+         opt; \
+         abc $(DONT_USE) -liberty $(LIBERTY); \
+         opt_clean -purge; \
+         hilomap -singleton -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO; \
+         splitnets -ports; \
+         insbuf -buf sky130_fd_sc_hd__buf_1 A X; \
+         opt_clean -purge; \
+         hierarchy -top sar_ctrl -purge_lib; \
+         check -assert; \
+         stat -liberty $(LIBERTY); \
+         write_json $(BUILD)/sar_ctrl.json
+
+logic: $(BUILD)/sar_logic.spice
+
+$(BUILD)/sar_ctrl.json: rtl/sar_ctrl.sv Makefile | $(BUILD)
+	$(YOSYS) -q -l $(BUILD)/sar_ctrl.log -p "$(SYNTH)"
+
+$(BUILD)/sar_logic.spice: $(BUILD)/sar_ctrl.json tools/logic_spice.py
+	$(PYTHON) tools/logic_spice.py $< $@ --kit $(KIT_SPICE) --subckt sar_logic \
+		--ports "$(LOGIC_PORTS)"
+
+CLEAN += $(BUILD)/sar_ctrl.json $(BUILD)/sar_ctrl.log $(BUILD)/sar_logic.spice
+
+# COMMON
+$(BUILD):
+	mkdir -p $@
+
+clean:
+	rm -f $(CLEAN)
