@@ -1,6 +1,7 @@
 PDK_ROOT ?= /opt/pdk
 YOSYS    ?= yosys
-PYTHON   ?= python3
+PYTHON   ?= /usr/bin/python3
+SIGNOFF  ?= signoff
 BUILD    := build
 
 HD        := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
@@ -10,7 +11,7 @@ KIT_SPICE := $(HD)/spice/sky130_fd_sc_hd.spice
 # abc writes its scratch files under TMPDIR
 export TMPDIR := /tmp
 
-.PHONY: all clean logic
+.PHONY: all clean logic netlists test signoff check
 
 all: logic
 
@@ -51,6 +52,26 @@ $(BUILD)/sar_logic.spice: $(BUILD)/sar_ctrl.json tools/logic_spice.py
 		--ports "$(LOGIC_PORTS)"
 
 CLEAN += $(BUILD)/sar_ctrl.json $(BUILD)/sar_ctrl.log $(BUILD)/sar_logic.spice
+
+# GENERATED NETLISTS
+# The DAC and the comparator's trim array are typed out by scripts; the committed text must match.
+netlists:
+	$(PYTHON) tools/gen_dac.py --check
+	$(PYTHON) tools/gen_cmp_trim.py spice/sar_cmp.spice --check
+
+# TESTS
+test: logic netlists
+	$(PYTHON) -m pytest -q -p no:cacheprovider tests
+
+# SIGN-OFF
+# Every configuration in signoff/, whole. The verdict is the last line of each run.
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+signoff: logic netlists
+	@echo "Open items (signoff/pending):"; cat signoff/pending; echo
+	@set -e; for config in $(CONFIGS); do $(SIGNOFF) run $$config; done
+
+check: test signoff
 
 # COMMON
 $(BUILD):

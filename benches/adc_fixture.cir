@@ -1,6 +1,11 @@
 * Whole-ADC bench fixture: supplies, bias source, drivers, loads and the macro.
 * The deck sets vin, t_pd (power-down release), start_level and trim_word before including it.
 
+* SIMULATOR
+* The kit's flip-flops have almost no capacitance on their internal nodes. In a long step
+* across another block's fast edge they can flip, so the whole-ADC decks tighten reltol.
+.options reltol=1e-4
+
 * SUPPLIES
 * The macro's supply is measured alone; the bench's drivers and loads have their own.
 Vdd_adc vdd_adc 0 {vdd}

@@ -60,6 +60,7 @@ Xlatch out_p le vss vss vdd vdd dec sky130_fd_sc_hd__dlxtp_1
 * transparent so that it has no state of its own.
 Xdummy out_n vdd vss vss vdd vdd dummy_q sky130_fd_sc_hd__dlxtp_1
 
+* The trim decoder and array, up to FIXED SHARE, are typed out by tools/gen_cmp_trim.py.
 * TRIM DECODER
 * u = word + 16 = {not trim4, trim3 .. trim0}; element j (1 to 31) sits on integ_n
 * when u >= j. Rows are u[4:2] as a thermometer, columns u[1:0], and j = 4 row + column.

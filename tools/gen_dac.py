@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Writes spice/sar_dac.spice: binary-weighted MIM array, dummy, shunt and bit drivers."""
 import os
+import sys
 
 BITS = 9
 SHUNT = 512
@@ -48,10 +49,21 @@ def main():
         out.append(f"XCS_{k} top vss {CU}")
     out.append(f"Cw_top top vss {TOP_WIRE_FF}f $ wire estimate, routing of X")
     out.append(".ends")
+    text = "\n".join(out) + "\n"
     root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-    with open(os.path.join(root, "spice", "sar_dac.spice"), "w") as f:
-        f.write("\n".join(out) + "\n")
+    path = os.path.join(root, "spice", "sar_dac.spice")
+
+    # --check: the committed netlist must be this generator's output
+    if "--check" in sys.argv[1:]:
+        with open(path) as f:
+            if f.read() != text:
+                print(f"{path} differs from tools/gen_dac.py")
+                return 1
+        return 0
+    with open(path, "w") as f:
+        f.write(text)
+    return 0
 
 
 if __name__ == "__main__":
-    main()
+    sys.exit(main())

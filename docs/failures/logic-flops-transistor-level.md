@@ -1,0 +1,21 @@
+# Logic at transistor level: flip-flops lost their state
+
+The synthesised controller, simulated as kit-cell transistors in ngspice, was correct in Icarus
+(gate level) but not in the whole-ADC transient (schematic, `function` at typical):
+
+- with the default trapezoidal method, the cycle counter's set flip-flops (dfstp) did not take
+  their power-down state, the counter never left the sampling cycles, and done never rose;
+- with trtol = 1, the counter skipped states;
+- with Gear integration and the default reltol, the sequence was right, but a SAR register bit
+  (d2) cleared in the middle of a clock-low phase, in one long time step across the window
+  timer's edge, and the code read 352 for 341.
+
+Cause: the kit's cell netlists carry no junction areas or wiring capacitance, so the flip-flops'
+internal nodes have almost no capacitance, and the keeper loops are nearly algebraic. A long
+step across a fast edge elsewhere in the circuit then lets Newton settle on the other state.
+A logic-only run with a pulsed dec input showed the same counter fault with the trapezoidal
+method and none with Gear integration or with reltol = 1e-4.
+
+Fix: the whole-ADC decks run with `method=gear reltol=1e-4` (benches/adc_fixture.cir). The
+same whole-ADC run then kept every register bit between clock edges and converted in sequence.
+The cost is about 9.5 CPU-minutes for one 90 us conversion (the logic alone takes about 3).

@@ -1,0 +1,14 @@
+# Trim array: first cut overshot its range and missed the step limit
+
+The first trim array used binary-weighted elements steered between the two nodes. Its range was
+about +54 and -54 mV and the steps near the end words exceeded 2.5 mV (schematic, trim_sweep,
+typical).
+
+Cause: the offset follows (Id/gm)·ln(C_A/C_B), which is not linear in the steered capacitance,
+so equal elements give steps that grow towards the ends, and the total was sized with too much
+margin.
+
+Fix: the word is decoded into 31 graded elements, each sized so that its step lies near
+2.43 mV, with a fixed share on both nodes that sets the ratio at the end words. The element
+sizes were fitted from an all-32-word sweep. The range is now +38.8 and -36.4 mV with steps of
+2.41 to 2.44 mV at typical (schematic).
