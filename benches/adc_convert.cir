@@ -6,7 +6,7 @@
 .csparam vref_c={vref}
 
 .control
-tran 5n 90u 0 50n
+tran 5n 77u 0 50n
 let half = vdd_c/2
 meas tran t_done when v(done)=half rise=1
 let t_read = t_done + 1u

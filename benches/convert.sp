@@ -10,7 +10,7 @@ caudal_sar convert: one DC conversion at the row's code, X starting at the far e
 * INPUT
 * Mid-bin of the code from code = floor((vin - vref + VDD/4)*1024/VDD) at this VDD.
 .param vin={vref - vdd/4 + (code + 0.5)*vdd/1024}
-.param t_pd=6u
+.param t_pd=0.2u
 .param start_level={vdd}
 .include benches/trim_word.cir
 .include benches/adc_fixture.cir

@@ -4,6 +4,10 @@
 * the clock fall at 0.5 us and dec is read at 2.9 us, after the longest window. Sources named
 * v* are the tester's pins.
 
+* SIMULATOR
+* KLU takes about a fifth off each read; the front end runs no .noise.
+.options klu
+
 * SUPPLIES
 Vdd_fe vdd_fe 0 {vdd}
 Vdd_tb vdd_tb 0 {vdd}

@@ -11,7 +11,7 @@ caudal_sar function: one conversion at code 341 after power-down release, typica
 * Mid-bin of the code from code = floor((vin - vref + VDD/4)*1024/VDD) at this VDD.
 .param code=341
 .param vin={vref - vdd/4 + (code + 0.5)*vdd/1024}
-.param t_pd=6u
+.param t_pd=0.2u
 .param start_level={vdd}
 .include benches/trim_word.cir
 .include benches/adc_fixture.cir

@@ -10,7 +10,7 @@ caudal_sar power: start held high, one settling conversion and one measured, 12.
 * INPUT
 * Mid-scale code 255 exercises every bit's trial.
 .param vin={vref - vdd/4 + 255.5*vdd/1024}
-.param t_pd=6u
+.param t_pd=0.2u
 .param start_level={vdd}
 .include benches/trim_word.cir
 .include benches/adc_fixture.cir
@@ -19,7 +19,7 @@ caudal_sar power: start held high, one settling conversion and one measured, 12.
 .csparam vdd_c={vdd}
 
 .control
-tran 5n 172u 0 50n
+tran 5n 157u 0 50n
 let half = vdd_c/2
 meas tran t_done1 when v(done)=half rise=1
 meas tran t_done2 when v(done)=half rise=2

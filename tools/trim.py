@@ -112,17 +112,22 @@ def trim(device, vref, lsb, reads=1, resolution=20e-6, span=4e-3):
     return word, residual
 
 
-def sweep(device, vref, resolution=20e-6, span=4e-3, reads=1, step_guess=2.4e-3):
-    """Trip point (V, relative to vref) of every word, from -16 up."""
+def sweep(device, vref, resolution=20e-6, span=4e-3, reads=1, step_guess=2.4e-3, first_span=64e-3):
+    """Trip point (V, relative to vref) of every word, from -16 up.
+
+    Each word's search is centred one step below the last trip, the step being the one just
+    measured, so a narrow span does.
+    """
     trips = {}
-    guess = vref
+    step = step_guess
     for word in range(WORD_MIN, WORD_MAX + 1):
         if word == WORD_MIN:
-            trip = trip_near(device, word, vref, 16 * span, resolution, reads)
+            trip = trip_near(device, word, vref, first_span, resolution, reads)
         else:
-            trip = trip_near(device, word, guess, span, resolution, reads)
+            trip = trip_near(device, word, last - step, span, resolution, reads)
+            step = last - trip
         trips[word] = trip - vref
-        guess = trip - step_guess
+        last = trip
     return trips
 
 
@@ -168,7 +173,7 @@ class NgspiceDevice(Device):
     def read(self, count):
         values = []
         for _ in range(count):
-            self.session.command(f"tran 10n {self.read_at} 0 20n")
+            self.session.command(f"tran 10n {self.read_at} 0 50n")
             self.runs += 1
             trace = self.session.vector("dec")
             values.append(1 if trace[-1] > 0.5 * self.vdd else 0)

@@ -35,12 +35,14 @@ def run_trim(vref):
     report("trim_condition_vdd", supply)
     report("trim_condition_temp", temp)
 
-    untrimmed = procedure.trip_near(device, 0, vref, 8e-3, 20e-6, widen=4)
+    # 50 uV resolution is 0.03 LSB; the spans cover 4 sigma of the untrimmed offset and one
+    # trim step either side of vref, and widen when a die is off.
+    untrimmed = procedure.trip_near(device, 0, vref, 6e-3, 50e-6, widen=4)
     report("offset_untrimmed_mv", (untrimmed - vref) * 1e3)
 
     trim_lsb = TRIM_VDD / 1024
     try:
-        word, residual = procedure.trim(device, vref, trim_lsb)
+        word, residual = procedure.trim(device, vref, trim_lsb, resolution=50e-6, span=3e-3)
         print("trim_passed = 1")
     except procedure.TrimFailure as failure:
         print(f"trim failed: {failure}")
@@ -53,7 +55,7 @@ def run_trim(vref):
     supply, temp = device.condition(corner_vdd, corner_temp)
     report("corner_condition_vdd", supply)
     report("corner_condition_temp", temp)
-    trip = procedure.trip_near(device, word, vref, 4e-3, 20e-6, widen=5)
+    trip = procedure.trip_near(device, word, vref, 3e-3, 50e-6, widen=5)
     report("offset_trimmed_mv", (trip - vref) * 1e3)
     report("offset_trimmed_lsb", abs(trip - vref) / (corner_vdd / 1024))
     report("reads", device.runs)
@@ -63,7 +65,7 @@ def run_sweep(vref):
     deck = front_end_deck()
     log = Path(os.environ.get("SIGNOFF_DIR", ".")) / "ngspice.log"
     device = procedure.NgspiceDevice(deck, float(os.environ["SIGNOFF_VDD"]), log)
-    trips = procedure.sweep(device, vref)
+    trips = procedure.sweep(device, vref, span=0.5e-3)
     for word, trip in trips.items():
         label = f"m{-word}" if word < 0 else f"p{word}"
         report(f"trip_mv_{label}", trip * 1e3)
