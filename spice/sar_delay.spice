@@ -41,15 +41,18 @@ XMwip done_win_n done_win vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 a
 XMwin done_win_n done_win vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * HOLD DELAY
-* Reset and supply cut wait about 10 ns after le falls, for the output latch's hold time.
-XMd1p tap1 done_win_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMd1n tap1 done_win_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMd2p tap2 tap1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMd2n tap2 tap1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMd3p tap3 tap2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMd3n tap3 tap2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMd4p late_n tap3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMd4n late_n tap3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Reset and supply cut wait about 120 ns after le falls. The output latch's hold time needs
+* only a few ns, but a gap this long also keeps a simulator's long time step from taking le's
+* fall and the reset in one step. The ramp falls on one bias unit (50 nA) into the next
+* stage's gate, about 7 fF.
+XMhp late_ramp done_win vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMhn late_ramp done_win source_late vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMhs source_late nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* long-L first stage limits crowbar on the slow ramp
+XMd1p late late_ramp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMd1n late late_ramp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMd2p late_n late vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMd2n late_n late vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * OUTPUTS
 Xle request done_pre done_win_n vss vss vdd vdd le sky130_fd_sc_hd__and3_1

@@ -53,10 +53,14 @@ def decision(device, volts, reads):
     return decide(device.read(reads), reads)
 
 
-def trip_point(device, word, low, high, resolution, reads=1):
-    """Input (V) where the decision turns from 0 to 1, bisected between low and high."""
+def trip_point(device, word, low, high, resolution, reads=1, known=()):
+    """Input (V) where the decision turns from 0 to 1, bisected between low and high.
+
+    `known` names the ends ("low", "high") whose decision has already been read at this word.
+    """
     device.set_trim(word)
-    if decision(device, low, reads) or not decision(device, high, reads):
+    if ("low" not in known and decision(device, low, reads)) or \
+            ("high" not in known and not decision(device, high, reads)):
         raise TrimFailure(f"word {word}: trip point not between {low:.5f} and {high:.5f} V")
     while high - low > resolution:
         middle = 0.5 * (low + high)
@@ -97,12 +101,25 @@ def first_word_high(device, vref, reads=1):
     return low
 
 
-def trim(device, vref, lsb, reads=1, resolution=20e-6, span=4e-3):
+def trim(device, vref, lsb, reads=1, resolution=20e-6, span=4e-3, widen=4):
     """Returns (word, residual in V): the better of the two words around the sign change."""
     upper = first_word_high(device, vref, reads)
+
+    # At vin = vref the search read 0 at upper - 1 and 1 at upper, so their trip points lie
+    # above and below vref; only the far end of each bracket needs a read.
     candidates = []
-    for word in (upper - 1, upper):
-        trip = trip_near(device, word, vref, span, resolution, reads)
+    for word, above in ((upper - 1, True), (upper, False)):
+        reach = span
+        for _ in range(widen + 1):
+            low, high = (vref, vref + reach) if above else (vref - reach, vref)
+            try:
+                trip = trip_point(device, word, low, high, resolution, reads,
+                                  known=("low",) if above else ("high",))
+                break
+            except TrimFailure:
+                reach *= 2
+        else:
+            raise TrimFailure(f"word {word}: no trip point within {reach / 2:.4f} V of vref", word)
         candidates.append((abs(trip - vref), word, trip - vref))
     candidates.sort()
     _, word, residual = candidates[0]

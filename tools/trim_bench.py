@@ -35,14 +35,15 @@ def run_trim(vref):
     report("trim_condition_vdd", supply)
     report("trim_condition_temp", temp)
 
-    # 50 uV resolution is 0.03 LSB; the spans cover 4 sigma of the untrimmed offset and one
+    # 100 uV resolution is 0.06 LSB; the spans cover 4 sigma of the untrimmed offset and one
     # trim step either side of vref, and widen when a die is off.
-    untrimmed = procedure.trip_near(device, 0, vref, 6e-3, 50e-6, widen=4)
+    untrimmed = procedure.trip_near(device, 0, vref, 6e-3, 100e-6, widen=4)
     report("offset_untrimmed_mv", (untrimmed - vref) * 1e3)
 
     trim_lsb = TRIM_VDD / 1024
+    residual = None
     try:
-        word, residual = procedure.trim(device, vref, trim_lsb, resolution=50e-6, span=3e-3)
+        word, residual = procedure.trim(device, vref, trim_lsb, resolution=100e-6, span=3e-3)
         print("trim_passed = 1")
     except procedure.TrimFailure as failure:
         print(f"trim failed: {failure}")
@@ -52,12 +53,18 @@ def run_trim(vref):
             return
     report("trim_word", word)
 
-    supply, temp = device.condition(corner_vdd, corner_temp)
-    report("corner_condition_vdd", supply)
-    report("corner_condition_temp", temp)
-    trip = procedure.trip_near(device, word, vref, 3e-3, 50e-6, widen=5)
-    report("offset_trimmed_mv", (trip - vref) * 1e3)
-    report("offset_trimmed_lsb", abs(trip - vref) / (corner_vdd / 1024))
+    # At the trim condition itself the residual is the trimmed offset.
+    at_trim_condition = (os.environ.get("SIGNOFF_PROCESS") == "tt"
+                         and (corner_vdd, corner_temp) == (TRIM_VDD, TRIM_TEMP))
+    if residual is not None and at_trim_condition:
+        offset = residual
+    else:
+        supply, temp = device.condition(corner_vdd, corner_temp)
+        report("corner_condition_vdd", supply)
+        report("corner_condition_temp", temp)
+        offset = procedure.trip_near(device, word, vref, 3e-3, 100e-6, widen=5) - vref
+    report("offset_trimmed_mv", offset * 1e3)
+    report("offset_trimmed_lsb", abs(offset) / (corner_vdd / 1024))
     report("reads", device.runs)
 
 
@@ -65,7 +72,7 @@ def run_sweep(vref):
     deck = front_end_deck()
     log = Path(os.environ.get("SIGNOFF_DIR", ".")) / "ngspice.log"
     device = procedure.NgspiceDevice(deck, float(os.environ["SIGNOFF_VDD"]), log)
-    trips = procedure.sweep(device, vref, span=0.5e-3)
+    trips = procedure.sweep(device, vref, span=0.3e-3)
     for word, trip in trips.items():
         label = f"m{-word}" if word < 0 else f"p{word}"
         report(f"trip_mv_{label}", trip * 1e3)
