@@ -4,7 +4,8 @@
 * SIMULATOR
 * The kit's flip-flops have almost no capacitance on their internal nodes. In a long step
 * across another block's fast edge they can flip, so the whole-ADC decks tighten reltol.
-.options reltol=1e-4
+* KLU takes about a third off the run time.
+.options reltol=1e-4 klu
 
 * SUPPLIES
 * The macro's supply is measured alone; the bench's drivers and loads have their own.

@@ -41,7 +41,7 @@ XMwip done_win_n done_win vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 a
 XMwin done_win_n done_win vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * HOLD DELAY
-* Reset and supply cut wait about 120 ns after le falls. The output latch's hold time needs
+* Reset and supply cut wait about 106 ns after le falls (typical). The output latch's hold time needs
 * only a few ns, but a gap this long also keeps a simulator's long time step from taking le's
 * fall and the reset in one step. The ramp falls on one bias unit (50 nA) into the next
 * stage's gate, about 7 fF.

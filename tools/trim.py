@@ -173,6 +173,9 @@ class NgspiceDevice(Device):
     """The front end in one ngspice session; a read is one sampling and one window."""
 
     read_at = 2.9e-6
+    # A 50 ns step limit moved trip points by up to 0.8 mV against a 1 ns run; 20 ns agreed
+    # with it within the 0.1 mV search resolution.
+    max_step = "20n"
 
     def __init__(self, deck_text, vdd, log_path=None):
         from ngspice_session import Session
@@ -190,7 +193,7 @@ class NgspiceDevice(Device):
     def read(self, count):
         values = []
         for _ in range(count):
-            self.session.command(f"tran 10n {self.read_at} 0 50n")
+            self.session.command(f"tran 10n {self.read_at} 0 {self.max_step}")
             self.runs += 1
             trace = self.session.vector("dec")
             values.append(1 if trace[-1] > 0.5 * self.vdd else 0)

@@ -35,15 +35,15 @@ def run_trim(vref):
     report("trim_condition_vdd", supply)
     report("trim_condition_temp", temp)
 
-    # 100 uV resolution is 0.06 LSB; the spans cover 4 sigma of the untrimmed offset and one
+    # 200 uV resolution is 0.11 LSB; the spans cover 4 sigma of the untrimmed offset and one
     # trim step either side of vref, and widen when a die is off.
-    untrimmed = procedure.trip_near(device, 0, vref, 6e-3, 100e-6, widen=4)
+    untrimmed = procedure.trip_near(device, 0, vref, 6e-3, 200e-6, widen=4)
     report("offset_untrimmed_mv", (untrimmed - vref) * 1e3)
 
     trim_lsb = TRIM_VDD / 1024
     residual = None
     try:
-        word, residual = procedure.trim(device, vref, trim_lsb, resolution=100e-6, span=3e-3)
+        word, residual = procedure.trim(device, vref, trim_lsb, resolution=200e-6, span=3e-3)
         print("trim_passed = 1")
     except procedure.TrimFailure as failure:
         print(f"trim failed: {failure}")
@@ -62,7 +62,7 @@ def run_trim(vref):
         supply, temp = device.condition(corner_vdd, corner_temp)
         report("corner_condition_vdd", supply)
         report("corner_condition_temp", temp)
-        offset = procedure.trip_near(device, word, vref, 3e-3, 100e-6, widen=5) - vref
+        offset = procedure.trip_near(device, word, vref, 3e-3, 200e-6, widen=5) - vref
     report("offset_trimmed_mv", offset * 1e3)
     report("offset_trimmed_lsb", abs(offset) / (corner_vdd / 1024))
     report("reads", device.runs)
