@@ -2,10 +2,11 @@
 * The deck sets vin, t_pd (power-down release), start_level and trim_word before including it.
 
 * SIMULATOR
-* The kit's flip-flops have almost no capacitance on their internal nodes. In a long step
-* across another block's fast edge they can flip, so the whole-ADC decks tighten reltol.
+* The kit's flip-flops and latches have almost no capacitance on their internal nodes, and in
+* a long step across another block's fast edge they can flip. reltol 1e-4 and a 0.1 fF shunt
+* on every node (cshunt) keep them; the shunt is far below any real node's capacitance.
 * KLU takes about a third off the run time.
-.options reltol=1e-4 klu
+.options reltol=1e-4 klu cshunt=1e-16
 
 * SUPPLIES
 * The macro's supply is measured alone; the bench's drivers and loads have their own.

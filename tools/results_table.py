@@ -9,6 +9,54 @@ from pathlib import Path
 
 BEGIN = "<!-- results: written by tools/results_table.py -->"
 END = "<!-- end of results -->"
+TIME_BEGIN = "<!-- run times: written by tools/results_table.py -->"
+TIME_END = "<!-- end of run times -->"
+
+
+def run_minutes(run_folder):
+    """Wall time of one run from its files: the first written at its start, the last at its end."""
+    times = [path.stat().st_mtime for path in run_folder.rglob("*") if path.is_file()]
+    if len(times) < 2:
+        raise ValueError(f"{run_folder} holds no finished run")
+    return (max(times) - min(times)) / 60
+
+
+def run_times(spec_dir):
+    """Bench -> (runs, mean minutes, longest minutes), from every run folder under spec/."""
+    table = {}
+    for bench in sorted(path for path in spec_dir.iterdir() if path.is_dir()):
+        minutes = [run_minutes(run) for run in sorted(bench.iterdir()) if run.is_dir()]
+        if not minutes:
+            raise ValueError(f"{bench} holds no runs")
+        table[bench.name] = (len(minutes), sum(minutes) / len(minutes), max(minutes))
+    if not table:
+        raise ValueError(f"{spec_dir} holds no benches")
+    return table
+
+
+def time_section(run_dir, commit, date):
+    rows = run_times(run_dir / "spec")
+    lines = [
+        TIME_BEGIN,
+        f"Wall time of each run in the same signoff run (commit {commit}, {date}), eight runs at",
+        "once on eight cores. ngspice runs on one thread, so this is each run's CPU time. One",
+        "whole-ADC conversion is a `function` or `convert` run.",
+        "",
+        "| bench | runs | minutes a run, mean | longest | CPU-minutes in all |",
+        "|---|---|---|---|---|",
+    ]
+    for bench, (count, mean, longest) in rows.items():
+        lines.append(f"| {bench} | {count} | {mean:.1f} | {longest:.1f} | {count * mean:.0f} |")
+    total = sum(count * mean for count, mean, _ in rows.values())
+    lines += ["", f"In all {total:.0f} CPU-minutes of simulation.", TIME_END]
+    return "\n".join(lines)
+
+
+def replace(text, begin, end, new):
+    if begin not in text or end not in text:
+        raise ValueError(f"markers missing: {begin}")
+    start, stop = text.index(begin), text.index(end) + len(end)
+    return text[:start] + new + text[stop:]
 
 
 def section(run_dir, commit, date):
@@ -42,16 +90,13 @@ def main(argv=None):
     commit = args.commit or subprocess.run(["git", "rev-parse", "--short", "HEAD"],
                                            capture_output=True, text=True, check=True).stdout.strip()
     text = args.readme.read_text()
-    if BEGIN not in text or END not in text:
-        print(f"{args.readme}: results markers missing")
-        return 1
     try:
-        new = section(args.run, commit, args.date)
+        text = replace(text, BEGIN, END, section(args.run, commit, args.date))
+        text = replace(text, TIME_BEGIN, TIME_END, time_section(args.run, commit, args.date))
     except (OSError, ValueError, json.JSONDecodeError) as error:
         print(f"no results table: {error}")
         return 1
-    start, stop = text.index(BEGIN), text.index(END) + len(END)
-    args.readme.write_text(text[:start] + new + text[stop:])
+    args.readme.write_text(text)
     return 0
 
 

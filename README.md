@@ -68,9 +68,11 @@ with vref = 0.45 V from the host. The zero therefore moves with the supply: 0 V 
 No sign-off run recorded yet.
 <!-- end of results -->
 
-### CPU time (R8)
+### Run times
 
-CPU_TIME_TABLE
+<!-- run times: written by tools/results_table.py -->
+No sign-off run recorded yet.
+<!-- end of run times -->
 
 ## Running it
 
