@@ -4,7 +4,10 @@ import os
 import sys
 
 BITS = 9
-SHUNT = 512
+# The shunt is 512 units less the parasitic on X (about 10 units: mostly the comparator's input
+# gate, with the switch and the wire), so that the array plus parasitic is 1024 units and one
+# code is VDD/1024. With 512 units the conversions showed a 0.95 % gain error.
+SHUNT = 502
 CU = "sky130_fd_pr__cap_mim_m3_1 w=3 l=3"
 UNIT_WIRE_FF = 0.7    # m3 bottom plate 3.3 x 3.3 um: 0.13 fF area + 0.54 fF fringe to substrate
 NET_WIRE_FF = 2.0     # m3 run from the driver into the array
@@ -44,7 +47,7 @@ def main():
         out.append(f"Cw_plate{i} plate{i} vss {NET_WIRE_FF + UNIT_WIRE_FF * units:g}f $ wire estimate")
     out.append("* DUMMY, 1 UNIT")
     out.append(f"XCD top vss {CU}")
-    out.append(f"* SHUNT, {SHUNT} UNITS, SAMPLES WITH THE ARRAY")
+    out.append(f"* SHUNT, {SHUNT} UNITS, SAMPLES WITH THE ARRAY; WITH THE PARASITIC ON X, 512 UNITS")
     for k in range(SHUNT):
         out.append(f"XCS_{k} top vss {CU}")
     out.append(f"Cw_top top vss {TOP_WIRE_FF}f $ wire estimate, routing of X")

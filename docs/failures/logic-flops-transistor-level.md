@@ -16,6 +16,12 @@ step across a fast edge elsewhere in the circuit then lets Newton settle on the 
 A logic-only run with a pulsed dec input showed the same counter fault with the trapezoidal
 method and none with Gear integration or with reltol = 1e-4.
 
-Fix: the whole-ADC decks run with `method=gear reltol=1e-4` (benches/adc_fixture.cir). The
+Fix: the whole-ADC decks run with Gear and `reltol=1e-4` (benches/adc_fixture.cir). The
 same whole-ADC run then kept every register bit between clock edges and converted in sequence.
-The cost is about 9.5 CPU-minutes for one 90 us conversion (the logic alone takes about 3).
+That run took 9.5 CPU-minutes for 90 us (the logic alone about 3); KLU later took a third off.
+
+With reltol = 1e-4 alone, the comparator's output latch (also a kit cell) still flipped from 0
+to 1 about 90 ns after le fell, inside one 26 ns step, at typical code 32 (it read 128), and
+the slow corner showed several such codes. A 0.1 fF shunt from every node to ground (ngspice
+`cshunt=1e-16`) gives the keeper nodes a little capacitance; with it the same run kept dec at
+0 and the gross code errors were gone. The whole-ADC decks run with both.
