@@ -22,7 +22,7 @@ with vref = 0.45 V from the host. The zero therefore moves with the supply: 0 V 
                    ^ smp     |                   inp |   +-- vref (0.45 V) --[C_ref 2.1 pF]
                    |     [sar_dac]                   v   v inn
                    |     511+1 Cu binary array    +-----------+  dec
-                   |     + 512 Cu shunt           |  sar_cmp  |------+----[buf]--> cmp_out
+                   |     + 502 Cu shunt           |  sar_cmp  |------+----[buf]--> cmp_out
                    |     inverters on d8..d0      |  StrongARM|      |
                    |          ^                   |  + gating |      |
                    |          |                   |  + trim   |<-- trim4..trim0
@@ -39,7 +39,7 @@ with vref = 0.45 V from the host. The zero therefore moves with the supply: 0 V 
 | block | file | contents |
 |---|---|---|
 | sar_switch | spice/sar_switch.spice | transmission gate, NMOS W/L 67, low-Vt PMOS, own inverter |
-| sar_dac | spice/sar_dac.spice (tools/gen_dac.py) | 3 x 3 um cap_mim_m3_1 units, 2^i per bit, dummy, 512-unit shunt, one inverter a bit |
+| sar_dac | spice/sar_dac.spice (tools/gen_dac.py) | 3 x 3 um cap_mim_m3_1 units, 2^i per bit, dummy, 502-unit shunt (512 with the parasitic on X), one inverter a bit |
 | sar_cmp | spice/sar_cmp.spice (trim array by tools/gen_cmp_trim.py) | StrongARM with PMOS gating pair, rst_n reset, starved output buffers, kit latch on le, 31-element steered trim array |
 | sar_bias | spice/sar_bias.spice | 50 nA diode, pd pin switch and nbias clamp |
 | sar_delay | spice/sar_delay.spice | current-starved precharge and window timers on nbias, hold delay |
