@@ -74,6 +74,25 @@ No sign-off run recorded yet.
 No sign-off run recorded yet.
 <!-- end of run times -->
 
+## Status
+
+Every analog block is a first cut in transistors, and the logic runs as kit-cell transistors.
+The whole ADC converts code 341 at typical after power-down release (function_typical), and
+the power, comparator and switch rows are met on the schematic. Still open, with their
+figures and reasons in `signoff/pending`:
+
+- dc_codes: some conversions, most at the fast corner, take wrong decisions that the kit
+  latches' lost state explains, and the input pair's capacitance on X bends the low end;
+- offset_trimmed: dies trimmed at 1.8 V and 27 C move too far at the slow and fast corners;
+- trim_step: one step of 3.83 mV at the -16 end of the sweep;
+- not built yet: the real-number model (sndr, model_agree), the logic bench and flow, the
+  drawn comparator and bias, the planted faults and the datasheet.
+
+One whole-ADC conversion (a `function` or `convert` run, 77 us simulated) costs several times
+the plan's 3 CPU-minutes; the run-time table above gives the measured figure. The kit cells'
+internal nodes force Gear integration, reltol 1e-4 and a 50 ns step limit on these decks
+(docs/failures/logic-flops-transistor-level.md).
+
 ## Running it
 
 The project needs the `signoff` command (the sign-off tool installed on the design machines),
