@@ -65,13 +65,55 @@ with vref = 0.45 V from the host. The zero therefore moves with the supply: 0 V 
 ## Results
 
 <!-- results: written by tools/results_table.py -->
-No sign-off run recorded yet.
+From `signoff run signoff/caudal_sar.toml` at commit 3f26ae6, 2026-12-25: verdict SIGNOFF OPEN. Every transistor figure is from the schematic; no block is drawn yet. Rows that are not met stand in signoff/pending with their reasons.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Whole ADC on transistors converts one DC input (code 341) after power-down release, typical | at most 1 | 0 | LSB | typical | 0 | 0 | met on the schematic |
+| Eight DC conversions, whole ADC on transistors after trim, codes 32 to 480 | at most 2 |  | LSB |  |  |  | not measured |
+| Whole-ADC average power at 12.5 kS/s on transistors, typical | at most 3 | 0.69364 | uW | typical | 0.69364 | 0.69364 | met on the schematic |
+| Whole-ADC average power, stretch | at most 1.5 | 0.69364 | uW | typical | 0.69364 | 0.69364 | met on the schematic (stretch) |
+| Comparator average current with gating over the same comparator held on, typical, extracted | at most 0.5 | 0.11218 |  | typical | 0.11218 | 0.11218 | met on the schematic |
+| Comparator resolves 0.9 mV beyond its trip point within the evaluation window, extracted | at least 0 | 795.89 | ns | fast | 795.89 | 946.26 | met on the schematic |
+| Comparator input-referred noise, .noise estimate, extracted | at most 600 | 150.8 | uV | fast | 107.8 | 150.8 | met on the schematic |
+| Largest offset step between adjacent trim words, at the trim condition | at most 2.5 | 3.8344 | mV | typical | 3.8344 | 3.8344 | missed on the schematic |
+| Offset shift reached by the trim words at both ends, the smaller side, at the trim condition | at least 35 | 36.319 | mV | typical | 36.319 | 36.319 | met on the schematic |
+| Trim step at the slow and fast corners, printed | no limit | 4.1813 | mV | slow | 3 | 4.1813 | measured on the schematic (stretch) |
+| Offset after trim, 20 fixed-seed mismatch runs at the trim condition, extracted | at most 1 | 1.2267 | LSB | typical sample 19 | 0.053333 | 1.2267 | missed on the schematic |
+| Offset after trim, stretch | at most 0.5 | 1.2267 | LSB | typical sample 19 | 0.053333 | 1.2267 | missed on the schematic (stretch) |
+| Untrimmed offset, sigma of 20 mismatch runs, printed | no limit | 2.5841 | mV | typical, sigma of 20 samples | 2.5841 | 2.5841 | measured on the schematic (stretch) |
+| Offset at the slow and fast corners of dies trimmed at 1.8 V and 27 C, printed | no limit | 0.41481 | LSB | slow sample 1 | 0.048485 | 15.704 | measured on the schematic (stretch) |
+| SNDR, coherent 1019/2048 tone on a 2048-sample record, slow corner, model with mismatch | at least 49 |  | dB |  |  |  | not measured |
+| Model against transistors on the eight DC conversion codes | at most 1 |  | LSB |  |  |  | not measured |
+| Self-checking bench of the conversion control around the model: failures | at most 0 |  |  |  |  |  | not measured |
+| Unknown outputs after reset, Icarus | at most 0 |  |  |  |  |  | not measured |
+| Controller through the kit's stock OpenROAD flow: routing violations | at most 0 |  |  |  |  |  | not measured |
+| Controller worst setup and hold slack at the slow library corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Controller worst setup and hold slack at the fast library corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Sampling switch resistance over the input range of the SNDR tone (0.045 to 0.855 V), schematic | at most 10 | 2.2902 | kohm | slow | 2.2902 | 2.2902 | met on the schematic |
+| Sampling switch off-leakage onto the DAC top plate, schematic | at most 150 | 5.4097 | pA | fast | 5.4097 | 5.4097 | met on the schematic |
 <!-- end of results -->
 
 ### Run times
 
 <!-- run times: written by tools/results_table.py -->
-No sign-off run recorded yet.
+Wall time of each run in the same signoff run (commit 3f26ae6, 2026-12-25), eight runs at
+once on eight cores. ngspice runs on one thread, so this is each run's CPU time. One
+whole-ADC conversion is a `function` or `convert` run.
+
+| bench | runs | minutes a run, mean | longest | CPU-minutes in all |
+|---|---|---|---|---|
+| cmp_current | 1 | 3.7 | 3.7 | 4 |
+| cmp_noise | 3 | 0.4 | 0.4 | 1 |
+| cmp_resolve | 3 | 4.5 | 5.4 | 14 |
+| convert | 24 | 8.8 | 10.1 | 211 |
+| function | 1 | 8.1 | 8.1 | 8 |
+| power | 1 | 16.2 | 16.2 | 16 |
+| switch | 2 | 0.6 | 0.7 | 1 |
+| trim | 60 | 3.2 | 5.4 | 191 |
+| trim_sweep | 3 | 27.8 | 29.5 | 84 |
+
+In all 530 CPU-minutes of simulation.
 <!-- end of run times -->
 
 ## Status
