@@ -125,7 +125,7 @@ figures and reasons in `signoff/pending`:
 
 - dc_codes: some conversions, most at the fast corner, take wrong decisions that the kit
   latches' lost state explains, and the input pair's capacitance on X bends the low end;
-- offset_trimmed: dies trimmed at 1.8 V and 27 C move too far at the slow and fast corners;
+- offset_trimmed: up to 1.23 LSB at typical and far more at the slow and fast corners;
 - trim_step: one step of 3.83 mV at the -16 end of the sweep;
 - not built yet: the real-number model (sndr, model_agree), the logic bench and flow, the
   drawn comparator and bias, the planted faults and the datasheet.
