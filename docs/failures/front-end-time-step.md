@@ -18,6 +18,6 @@ gave for word 0 and word -15 (mV from vref):
 Fix: front-end reads run under Gear with a 20 ns step limit (tools/trim.py), which agrees with
 the 1 ns reference within the 0.1 mV resolution of the search. Each read costs about 1.5 times
 more, so the trim searches were trimmed to 0.2 mV resolution and reuse the word search's reads.
-The whole-ADC decks keep a 50 ns limit with reltol 1e-4 for run time; their codes scattered by
-one code (341 to 343) between runs that differed only in solver settings, which is the reason
-the dc_codes and function rows are read with that scatter in mind.
+The whole-ADC decks keep a 50 ns limit with reltol 1e-4 for run time. Their codes moved by
+one or two codes (341 to 343 at typical) between runs that differed only in solver settings,
+so a single whole-ADC code carries about that much numerical uncertainty.
