@@ -13,7 +13,7 @@ Fix: the word is decoded into 31 graded elements, each sized so that its step li
 sizes were fitted from an all-32-word sweep. The range is now +38.8 and -36.4 mV with steps of
 2.41 to 2.44 mV at typical (schematic).
 
-Those steps were measured under the trapezoidal method. Under Gear with a 20 ns step limit
+Those steps were measured under earlier simulator settings. Under Gear with a 20 ns step limit
 (front-end-time-step.md) the signoff run at 3f26ae6 reads 3.83 mV between words -16 and -15
 and 2.56 mV between -10 and -9, so trim_step is missed again and the element sizes must be
 refitted from a sweep under the current settings (pending).
