@@ -1,5 +1,6 @@
 PDK_ROOT ?= /opt/pdk
 YOSYS    ?= yosys
+IVERILOG ?= iverilog
 PYTHON   ?= /usr/bin/python3
 SIGNOFF  ?= signoff
 BUILD    := build
@@ -42,7 +43,7 @@ SYNTH := read_liberty -lib $(LIBERTY); \
          stat -liberty $(LIBERTY); \
          write_json $(BUILD)/sar_ctrl.json
 
-logic: $(BUILD)/sar_logic.spice
+logic: $(BUILD)/sar_logic.spice $(BUILD)/sar_ctrl_cosim.vvp
 
 $(BUILD)/sar_ctrl.json: rtl/sar_ctrl.sv Makefile | $(BUILD)
 	$(YOSYS) -q -l $(BUILD)/sar_ctrl.log -p "$(SYNTH)"
@@ -51,13 +52,27 @@ $(BUILD)/sar_logic.spice: $(BUILD)/sar_ctrl.json tools/logic_spice.py
 	$(PYTHON) tools/logic_spice.py $< $@ --kit $(KIT_SPICE) --subckt sar_logic \
 		--ports "$(LOGIC_PORTS)"
 
-CLEAN += $(BUILD)/sar_ctrl.json $(BUILD)/sar_ctrl.log $(BUILD)/sar_logic.spice
+# The same netlist for d_cosim (benches/adc_cosim.cir): Icarus with the kit's functional models,
+# each flip-flop switching 1 ns after its clock.
+HD_VERILOG := $(HD)/verilog/primitives.v $(HD)/verilog/sky130_fd_sc_hd.v
+
+$(BUILD)/sar_ctrl_gl.v: $(BUILD)/sar_ctrl.json
+	$(YOSYS) -q -p "read_json $<; write_verilog -noattr $@"
+
+$(BUILD)/sar_ctrl_cosim.vvp: rtl/sar_ctrl_cosim.sv $(BUILD)/sar_ctrl_gl.v
+	$(IVERILOG) -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -s sar_ctrl_cosim -o $@ $^ $(HD_VERILOG)
+
+CLEAN += $(BUILD)/sar_ctrl.json $(BUILD)/sar_ctrl.log $(BUILD)/sar_logic.spice \
+         $(BUILD)/sar_ctrl_gl.v $(BUILD)/sar_ctrl_cosim.vvp
 
 # GENERATED NETLISTS
 # The DAC and the comparator's trim array are typed out by scripts; the committed text must match.
-netlists:
+# Every kit cell in a netlist or deck is simulated from its extracted layout.
+netlists: logic
 	$(PYTHON) tools/gen_dac.py --check
 	$(PYTHON) tools/gen_cmp_trim.py spice/sar_cmp.spice --check
+	$(PYTHON) tools/kit_cells.py signoff/caudal_sar.toml spice/*.spice benches/*.sp benches/*.cir \
+		$(BUILD)/sar_logic.spice
 
 # TESTS
 test: logic netlists

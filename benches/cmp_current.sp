@@ -1,12 +1,12 @@
 comparator supply current over one conversion, gated and held on
 .include spice/sar_cmp.spice
 .include spice/sar_bias.spice
+.include spice/sar_core.spice
 .include spice/sar_delay.spice
 
 * SUPPLIES
 Vcmp vdd_cmp 0 {vdd}
 Vdly vdd_delay 0 {vdd}
-Vbia vdd_bias 0 {vdd}
 Vlog vdd_logic 0 {vdd}
 
 * BIAS SOURCE
@@ -17,7 +17,6 @@ XMso mirror_out mirror_gate vdd_source vdd_source sky130_fd_pr__pfet_01v8 w=2 l=
 Vib mirror_out ibias 0
 Xtie 0 0 vdd_logic vdd_logic hi lo sky130_fd_sc_hd__conb_1
 Xpd lo 0 0 vdd_logic vdd_logic pd sky130_fd_sc_hd__buf_1
-Xbias vdd_bias 0 ibias pd nbias sar_bias
 
 * CLOCK AND ENABLE
 * Cycle k starts at the clk rise at k*5 us. en comes from a flop, high for cycles 4 to 12.
@@ -50,14 +49,14 @@ Rt1 trim1 0 10k
 Rt0 trim0 0 10k
 
 * COMPARATOR AND ITS LOAD
-Xcmp vdd_cmp 0 inp inn nbias gate_n rst_n latch_enable trim4 trim3 trim2 trim1 trim0 dec sar_cmp
+Xcore vdd_cmp 0 inp inn ibias pd gate_n rst_n latch_enable trim4 trim3 trim2 trim1 trim0 dec nbias sar_core
 Xff clk dec 0 0 vdd_logic vdd_logic flop_q sky130_fd_sc_hd__dfxtp_1
 
 * The output latch holds an arbitrary state at the operating point.
 .nodeset v(dec)=0
 * Long steps across the fast le and gate_n edges upset the output latch, so trtol = 1.
 .options klu method=gear trtol=1
-.save v(vdd_cmp) v(latch_enable) v(dec) i(vcmp) i(vdly) i(vbia) i(vib)
+.save v(vdd_cmp) v(latch_enable) v(dec) i(vcmp) i(vdly) i(vib)
 
 .control
 set tmax = 20n
@@ -67,7 +66,6 @@ tran 10n 80.02u 0 $tmax
 set vv_str = $&v(vdd_cmp)[0]
 meas tran icmp avg i(vcmp) from=0 to=80u
 meas tran idly avg i(vdly) from=0 to=80u
-meas tran ibia avg i(vbia) from=0 to=80u
 meas tran ipin avg i(vib) from=0 to=80u
 let above = v(latch_enable) gt v(vdd_cmp)[0]/2
 let npts = length(above)
@@ -75,7 +73,7 @@ let edges = above[1,npts-1] - above[0,npts-2]
 let rising = edges gt 0
 let windows = mean(rising)*length(rising)
 let gated_na = -icmp*1e9
-let bias_delay_uw = v(vdd_cmp)[0]*(ipin - idly - ibia)*1e6
+let bias_delay_uw = v(vdd_cmp)[0]*(ipin - idly)*1e6
 set gated_str = $&gated_na
 set windows_str = $&windows
 set bias_delay_str = $&bias_delay_uw

@@ -1,12 +1,12 @@
 comparator input-referred noise, .noise estimate over the integration bandwidth
 .include spice/sar_cmp.spice
 .include spice/sar_bias.spice
+.include spice/sar_core.spice
 .include spice/sar_delay.spice
 
 * SUPPLIES
 Vcmp vdd_cmp 0 {vdd}
 Vdly vdd_delay 0 {vdd}
-Vbia vdd_bias 0 {vdd}
 Vlog vdd_logic 0 {vdd}
 
 * BIAS SOURCE
@@ -15,9 +15,10 @@ Iref mirror_gate 0 {ibias}
 XMsd mirror_gate mirror_gate vdd_source vdd_source sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMso mirror_out mirror_gate vdd_source vdd_source sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Vib mirror_out ibias 0
+XMso2 mirror_out2 mirror_gate vdd_source vdd_source sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Vib2 mirror_out2 ibias2 0
 Xtie 0 0 vdd_logic vdd_logic hi lo sky130_fd_sc_hd__conb_1
 Xpd lo 0 0 vdd_logic vdd_logic pd sky130_fd_sc_hd__buf_1
-Xbias vdd_bias 0 ibias pd nbias sar_bias
 
 * CLOCK AND ENABLE
 Vclk clk_source 0 pulse(0 {vdd} -2.45u 2n 2n {0.5/fclk-2n} {1/fclk})
@@ -32,7 +33,7 @@ XCp inp 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 Vinn source_n 0 {vref}
 Rn source_n inn {rsrc}
 XCn inn 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
-Xcmp vdd_cmp 0 inp inn nbias gate_n rst_n latch_enable lo lo lo lo lo dec sar_cmp
+Xcore vdd_cmp 0 inp inn ibias pd gate_n rst_n latch_enable lo lo lo lo lo dec nbias sar_core
 Xff clk dec 0 0 vdd_logic vdd_logic flop_q sky130_fd_sc_hd__dfxtp_1
 
 * SAME COMPARATOR HELD IN PRECHARGE, for .noise
@@ -46,7 +47,7 @@ Vinn2 source_n2 0 {vref}
 Rn2 source_n2 inn2 {rsrc}
 XCn2 inn2 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 Xlow lo 0 0 vdd_logic vdd_logic held_low sky130_fd_sc_hd__buf_1
-Xpre vdd_cmp 0 inp2 inn2 nbias held_low held_low held_low lo lo lo lo lo dec2 sar_cmp
+Xpre vdd_cmp 0 inp2 inn2 ibias2 pd held_low held_low held_low lo lo lo lo lo dec2 nbias2 sar_core
 Xff2 clk dec2 0 0 vdd_logic vdd_logic flop_q2 sky130_fd_sc_hd__dfxtp_1
 
 * Noise below the conversion rate only moves the offset between conversions,
@@ -70,15 +71,15 @@ meas tran rst_max max v(rst_n) from=0 to=1u
 set tint_str = -1
 if rst_max > high
   meas tran trst when v(rst_n)=$&half rise=1
-  meas tran la_min min v(xcmp.latch_p) from=$&trst to=1u
-  meas tran lb_min min v(xcmp.latch_n) from=$&trst to=1u
+  meas tran la_min min v(xcore.xcmp.latch_p) from=$&trst to=1u
+  meas tran lb_min min v(xcore.xcmp.latch_n) from=$&trst to=1u
   let t_a = 1
   let t_b = 1
   if la_min < high
-    meas tran t_a when v(xcmp.latch_p)=$&high fall=1 td=$&trst
+    meas tran t_a when v(xcore.xcmp.latch_p)=$&high fall=1 td=$&trst
   end
   if lb_min < high
-    meas tran t_b when v(xcmp.latch_n)=$&high fall=1 td=$&trst
+    meas tran t_b when v(xcore.xcmp.latch_n)=$&high fall=1 td=$&trst
   end
   let t_reg = t_a
   if t_b < t_a
@@ -95,18 +96,18 @@ let tint = $tint_str
 if tint > 0
   * NOISE AT THE PRECHARGE POINT
   op
-  echo "precharge_integ_v = $&v(xpre.integ_p)"
-  echo "precharge_tail_v = $&v(xpre.tail)"
+  echo "precharge_integ_v = $&v(xpre.xcmp.integ_p)"
+  echo "precharge_tail_v = $&v(xpre.xcmp.tail)"
   set fstart_str = $&v(noise_start)
-  noise v(xpre.integ_p, xpre.integ_n) vnoise dec 20 $fstart_str 10g 1
+  noise v(xpre.xcmp.integ_p, xpre.xcmp.integ_n) vnoise dec 20 $fstart_str 10g 1
   setplot noise1
   * Reset and supply switches are off while the pair integrates, and the bench's
   * resistors belong to the source, so their noise is removed.
-  let off2 = onoise.m.xpre.xmr1.msky130_fd_pr__pfet_01v8^2 + onoise.m.xpre.xmr2.msky130_fd_pr__pfet_01v8^2
-  let off2 = off2 + onoise.m.xpre.xmr3.msky130_fd_pr__pfet_01v8^2 + onoise.m.xpre.xmr4.msky130_fd_pr__pfet_01v8^2
-  let off2 = off2 + onoise.m.xpre.xmg1.msky130_fd_pr__pfet_01v8^2 + onoise.m.xpre.xmg2.msky130_fd_pr__pfet_01v8^2
+  let off2 = onoise.m.xpre.xcmp.xmr1.msky130_fd_pr__pfet_01v8^2 + onoise.m.xpre.xcmp.xmr2.msky130_fd_pr__pfet_01v8^2
+  let off2 = off2 + onoise.m.xpre.xcmp.xmr3.msky130_fd_pr__pfet_01v8^2 + onoise.m.xpre.xcmp.xmr4.msky130_fd_pr__pfet_01v8^2
+  let off2 = off2 + onoise.m.xpre.xcmp.xmg1.msky130_fd_pr__pfet_01v8^2 + onoise.m.xpre.xcmp.xmg2.msky130_fd_pr__pfet_01v8^2
   let off2 = off2 + onoise_rp2^2 + onoise_rn2^2
-  let pair2 = onoise.m.xpre.xm1.msky130_fd_pr__nfet_01v8_lvt^2 + onoise.m.xpre.xm2.msky130_fd_pr__nfet_01v8_lvt^2
+  let pair2 = onoise.m.xpre.xcmp.xm1.msky130_fd_pr__nfet_01v8_lvt^2 + onoise.m.xpre.xcmp.xm2.msky130_fd_pr__nfet_01v8_lvt^2
   let gain2 = (onoise_spectrum/inoise_spectrum)^2
   let s_int = (onoise_spectrum^2 - off2)/gain2
   let s_pair = pair2/gain2

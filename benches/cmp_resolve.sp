@@ -1,12 +1,12 @@
 comparator decision at trip +-0.9 mV against the evaluation window, trim words -16, 0, +15
 .include spice/sar_cmp.spice
 .include spice/sar_bias.spice
+.include spice/sar_core.spice
 .include spice/sar_delay.spice
 
 * SUPPLIES
 Vcmp vdd_cmp 0 {vdd}
 Vdly vdd_delay 0 {vdd}
-Vbia vdd_bias 0 {vdd}
 Vlog vdd_logic 0 {vdd}
 
 * BIAS SOURCE
@@ -18,7 +18,6 @@ XMso mirror_out mirror_gate vdd_source vdd_source sky130_fd_pr__pfet_01v8 w=2 l=
 Vib mirror_out ibias 0
 Xtie 0 0 vdd_logic vdd_logic hi lo sky130_fd_sc_hd__conb_1
 Xpd lo 0 0 vdd_logic vdd_logic pd sky130_fd_sc_hd__buf_1
-Xbias vdd_bias 0 ibias pd nbias sar_bias
 
 * CLOCK AND ENABLE
 * The run opens late in the high half of a cycle, and clk falls at about 50 ns.
@@ -49,14 +48,15 @@ Rt1 level1 trim1 10k
 Rt0 level0 trim0 10k
 
 * COMPARATOR AND ITS LOAD
-Xcmp vdd_cmp 0 inp inn nbias gate_n rst_n latch_enable trim4 trim3 trim2 trim1 trim0 dec sar_cmp
+Xcore vdd_cmp 0 inp inn ibias pd gate_n rst_n latch_enable trim4 trim3 trim2 trim1 trim0 dec nbias sar_core
 Xff clk dec 0 0 vdd_logic vdd_logic flop_q sky130_fd_sc_hd__dfxtp_1
 
 * The output latch holds an arbitrary state at the operating point.
 .nodeset v(dec)=0
 * Long steps across the fast le and gate_n edges upset the output latch, so trtol = 1.
 .options klu method=gear trtol=1
-.save v(vdd_cmp) v(inn) v(dec) v(rst_n) v(latch_enable) v(xcmp.latch_p) v(xcmp.latch_n) v(xcmp.dummy_q)
+.save v(vdd_cmp) v(inn) v(dec) v(clk) v(flop_q) v(rst_n) v(gate_n) v(latch_enable) v(xcore.xcmp.latch_p) v(xcore.xcmp.latch_n)
++ v(xcore.xcmp.out_p) v(xcore.xcmp.out_n)
 
 .control
 op
@@ -153,11 +153,11 @@ while iw < 3
         meas tran tle when v(latch_enable)=$&half fall=1 td=$&trst
         meas tran dec_end find v(dec) at=$&tle
         if pol > 0
-          meas tran node_min min v(xcmp.latch_p) from=$&trst to=$&tle
-          meas tran out_max max v(dec) from=$&trst to=$&tle
+          meas tran node_min min v(xcore.xcmp.latch_p) from=$&trst to=$&tle
+          meas tran out_max max v(xcore.xcmp.out_p) from=$&trst to=$&tle
         else
-          meas tran node_min min v(xcmp.latch_n) from=$&trst to=$&tle
-          meas tran out_max max v(xcmp.dummy_q) from=$&trst to=$&tle
+          meas tran node_min min v(xcore.xcmp.latch_n) from=$&trst to=$&tle
+          meas tran out_max max v(xcore.xcmp.out_n) from=$&trst to=$&tle
         end
         let right = (pol gt 0)*(dec_end gt high) + (pol lt 0)*(dec_end lt low)
         if right < 1
@@ -173,11 +173,11 @@ while iw < 3
               echo "output not settled, word $&word"
             else
               if pol > 0
-                meas tran tnode when v(xcmp.latch_p)=$&half fall=1 td=$&trst
-                meas tran tout when v(dec)=$&high rise=1 td=$&trst
+                meas tran tnode when v(xcore.xcmp.latch_p)=$&half fall=1 td=$&trst
+                meas tran tout when v(xcore.xcmp.out_p)=$&high rise=1 td=$&trst
               else
-                meas tran tnode when v(xcmp.latch_n)=$&half fall=1 td=$&trst
-                meas tran tout when v(xcmp.dummy_q)=$&high rise=1 td=$&trst
+                meas tran tnode when v(xcore.xcmp.latch_n)=$&half fall=1 td=$&trst
+                meas tran tout when v(xcore.xcmp.out_n)=$&high rise=1 td=$&trst
               end
               let tdec = tnode
               if tout > tnode
@@ -205,8 +205,8 @@ while iw < 3
               if first > 0
                 * both latch nodes at vdd at the end of precharge
                 let tpe = trst - 2e-9
-                meas tran la_pre find v(xcmp.latch_p) at=$&tpe
-                meas tran lb_pre find v(xcmp.latch_n) at=$&tpe
+                meas tran la_pre find v(xcore.xcmp.latch_p) at=$&tpe
+                meas tran lb_pre find v(xcore.xcmp.latch_n) at=$&tpe
                 echo "latch_p_precharge_v = $&la_pre"
                 echo "latch_n_precharge_v = $&lb_pre"
                 echo "eval_window_ns = $&eval_ns"
@@ -227,6 +227,43 @@ while iw < 3
     let first = $first_str
     let pol = pol - 2
   end
+
+  * HELD ZERO PAST THE NEXT CLOCK EDGE
+  * X 300 mV and 1 mV below the trip point: dec must be 0 at le's fall, through the reset
+  * and supply cut that follow, and in the flop after the next clk rise (2.55 us).
+  let below = 300e-3
+  while below > 0.5e-3
+    let vp = vr + trip - below
+    alter vinp dc = $&vp
+    tran 2n 2.8u 0 5n
+    meas tran trst when v(rst_n)=$&half rise=1
+    meas tran tle when v(latch_enable)=$&half fall=1 td=$&trst
+    meas tran tclk when v(clk)=$&half rise=1 td=$&tle
+    meas tran dec_max max v(dec) from=$&tle to=2.8u
+    let t_after = tclk + 0.2e-6
+    meas tran q_after find v(flop_q) at=$&t_after
+    let mv = below*1000
+    if dec_max > half
+      let bad = 1
+      echo "dec lost its 0 after the window, word $&word, $&mv mV below the trip point"
+    end
+    if q_after > half
+      let bad = 1
+      echo "flop read 1 at the next clock edge, word $&word, $&mv mV below the trip point"
+    end
+    set bad_str = $&bad
+    set below_str = $&below
+    setplot const
+    destroy all
+    let bad = $bad_str
+    let below = $below_str
+    if below > 2e-3
+      let below = 1e-3
+    else
+      let below = 0
+    end
+  end
+
   if bad > 0
     let worst = -9999
   end

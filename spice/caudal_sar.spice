@@ -6,8 +6,7 @@ Xswitch vdd vss vin x smp sar_switch
 Xdac vdd vss x d8 d7 d6 d5 d4 d3 d2 d1 d0 sar_dac
 
 * COMPARATOR, BIAS, WINDOW
-Xcmp vdd vss x vref nbias gate_n rst_n le trim4 trim3 trim2 trim1 trim0 dec sar_cmp
-Xbias vdd vss ibias pd nbias sar_bias
+Xcore vdd vss x vref ibias pd gate_n rst_n le trim4 trim3 trim2 trim1 trim0 dec nbias sar_core
 Xdelay vdd vss gclk en nbias gate_n rst_n le sar_delay
 
 * CONVERSION CONTROL

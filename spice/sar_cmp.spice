@@ -54,11 +54,12 @@ XMbn2 out_n latch_n starve_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218
 XMbn3 starve_n nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * OUTPUT LATCH
-* transparent while le is high, dec = 1 for inp above inn
-Xlatch out_p le vss vss vdd vdd dec sky130_fd_sc_hd__dlxtp_1
-* The same load on the other buffer keeps the latch nodes' loads equal. It is held
-* transparent so that it has no state of its own.
-Xdummy out_n vdd vss vss vdd vdd dummy_q sky130_fd_sc_hd__dlxtp_1
+* Set/reset latch of kit NAND2 cells, gated by le: dec = 1 for inp above inn. While le is
+* low no buffer edge reaches the storage pair, and each buffer drives one NAND2 input.
+Xset out_p le vss vss vdd vdd set_n sky130_fd_sc_hd__nand2_1
+Xreset out_n le vss vss vdd vdd reset_n sky130_fd_sc_hd__nand2_1
+Xhold set_n dec_n vss vss vdd vdd dec sky130_fd_sc_hd__nand2_1
+Xhold_n reset_n dec vss vss vdd vdd dec_n sky130_fd_sc_hd__nand2_1
 
 * The trim decoder and array, up to FIXED SHARE, are typed out by tools/gen_cmp_trim.py.
 * TRIM DECODER

@@ -133,7 +133,7 @@ figures and reasons in `signoff/pending`:
 One whole-ADC conversion (a `function` or `convert` run, 77 us simulated) costs several times
 the plan's 3 CPU-minutes; the run-time table above gives the measured figure. The kit cells'
 internal nodes force Gear integration, reltol 1e-4 and a 50 ns step limit on these decks
-(docs/failures/logic-flops-transistor-level.md).
+(doc/failures/logic-flops-transistor-level.md).
 
 ## Running it
 
@@ -157,6 +157,6 @@ the same procedure on the front end in ngspice (`tools/trim_bench.py`).
 
 ## Documents
 
-- `docs/review.md`: the design review table and the run that shows each finding closed
-- `docs/failures/`: one note for each design failure met, with its cause and fix
+- `doc/design_review.rst`: the design review table and the run that shows each finding closed
+- `doc/failures/`: one note for each design failure met, with its cause and fix
 - `signoff/pending`: every row not met yet and every part not built yet, with its reason
