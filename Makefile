@@ -12,7 +12,7 @@ KIT_SPICE := $(HD)/spice/sky130_fd_sc_hd.spice
 # abc writes its scratch files under TMPDIR
 export TMPDIR := /tmp
 
-.PHONY: all clean logic netlists test signoff check
+.PHONY: all clean logic netlists test signoff check reference crossings
 
 all: logic
 
@@ -65,6 +65,13 @@ $(BUILD)/sar_ctrl_cosim.vvp: rtl/sar_ctrl_cosim.sv $(BUILD)/sar_ctrl_gl.v
 CLEAN += $(BUILD)/sar_ctrl.json $(BUILD)/sar_ctrl.log $(BUILD)/sar_logic.spice \
          $(BUILD)/sar_ctrl_gl.v $(BUILD)/sar_ctrl_cosim.vvp
 
+# REFERENCE
+# Code 341 and convert's eight codes at each corner at a 2 ns step limit, and one conversion
+# with the kit-cell controller, through signoff sim; writes doc/reference_codes.md and
+# benches/reference_codes.cir. Rerun after every circuit change.
+reference: logic
+	$(PYTHON) tools/reference.py run --jobs 2
+
 # GENERATED NETLISTS
 # The DAC and the comparator's trim array are typed out by scripts; the committed text must match.
 # Every kit cell in a netlist or deck is simulated from its extracted layout.
@@ -87,6 +94,12 @@ signoff: logic netlists
 	@set -e; for config in $(CONFIGS); do $(SIGNOFF) run $$config; done
 
 check: test signoff
+
+# CROSSINGS
+# Each block's shortest bench at the crossings of the specification's ranges, outside CI.
+# The record is doc/crossings.md, failures too.
+crossings: logic netlists
+	$(PYTHON) tools/crossings.py --jobs 4
 
 # COMMON
 $(BUILD):

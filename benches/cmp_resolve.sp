@@ -53,8 +53,9 @@ Xff clk dec 0 0 vdd_logic vdd_logic flop_q sky130_fd_sc_hd__dfxtp_1
 
 * The output latch holds an arbitrary state at the operating point.
 .nodeset v(dec)=0
-* Long steps across the fast le and gate_n edges upset the output latch, so trtol = 1.
-.options klu method=gear trtol=1
+* Long steps across the fast le and gate_n edges upset the output latch, so trtol = 1, and a
+* 0.1 fF shunt on every node keeps the kit cells' storage nodes from flipping inside one step.
+.options klu method=gear trtol=1 cshunt=1e-16
 .save v(vdd_cmp) v(inn) v(dec) v(clk) v(flop_q) v(rst_n) v(gate_n) v(latch_enable) v(xcore.xcmp.latch_p) v(xcore.xcmp.latch_n)
 + v(xcore.xcmp.out_p) v(xcore.xcmp.out_n)
 

@@ -1,0 +1,36 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
+
+import crossings  # noqa: E402
+
+OUTPUT = """\
+cmp_noise ff_1v62_0c: t_int_ns=207.01, noise_uv=124.74
+row cmp_noise, met on the schematic: 124.739 uV (at most 600) at ff_1v62_0c
+"""
+
+
+def test_figures_read():
+    values = crossings.figures(OUTPUT, "cmp_noise", "ff_1v62_0c")
+    assert values == {"t_int_ns": "207.01", "noise_uv": "124.74"}
+
+
+def test_other_corner_not_read():
+    with pytest.raises(crossings.ParseError):
+        crossings.figures(OUTPUT, "cmp_noise", "ff_1v62_70c")
+
+
+def test_garbled_line_fails():
+    with pytest.raises(crossings.ParseError):
+        crossings.figures("cmp_noise c: noise_uv 124.74\n", "cmp_noise", "c")
+
+
+@pytest.mark.parametrize("name, value, verdict", [
+    ("slack_ns", "-3", "missed"), ("slack_ns", "3", "met"),
+    ("noise_uv", "601", "missed"), ("noise_uv", "599", "met"),
+    ("code_err_lsb", "2", "missed"), ("leak_pa", "nan?", "not read"), ("code_read", "5", "")])
+def test_judge(name, value, verdict):
+    assert crossings.judge(name, value) == verdict
