@@ -101,6 +101,28 @@ check: test signoff
 crossings: logic netlists
 	$(PYTHON) tools/crossings.py --jobs 4
 
+# LAYOUT
+# sar_core drawn by Magic from its netlist (sizes read at run time); the GDS is build output.
+# The PNG in doc/ is committed: make doc/sar_core_layout.png after a layout change.
+MAGIC     ?= magic
+KLAYOUT_PY ?= $(PYTHON_EXE)
+CORE_GDS  := $(BUILD)/layout/sar_core.gds
+
+.PHONY: layout
+layout: $(CORE_GDS)
+
+$(CORE_GDS): layout/sar_core.tcl spice/sar_core.spice spice/sar_cmp.spice spice/sar_bias.spice
+	@mkdir -p $(BUILD)/layout; rm -f $@
+	$(MAGIC) -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+		layout/sar_core.tcl < /dev/null > $(BUILD)/layout/sar_core.log 2>&1 \
+		|| { tail -20 $(BUILD)/layout/sar_core.log; exit 1; }
+	@grep -q "^sar_core: " $(BUILD)/layout/sar_core.log || { tail -20 $(BUILD)/layout/sar_core.log; exit 1; }
+
+doc/sar_core_layout.png: $(CORE_GDS) layout/plot_layout.py
+	$(KLAYOUT_PY) layout/plot_layout.py $< $@
+
+CLEAN += $(CORE_GDS) $(BUILD)/layout/sar_core.log
+
 # COMMON
 $(BUILD):
 	mkdir -p $@

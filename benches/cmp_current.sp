@@ -54,9 +54,9 @@ Xff clk dec 0 0 vdd_logic vdd_logic flop_q sky130_fd_sc_hd__dfxtp_1
 
 * The output latch holds an arbitrary state at the operating point.
 .nodeset v(dec)=0
-* Long steps across the fast le and gate_n edges upset the output latch, so trtol = 1, and a
-* 0.1 fF shunt on every node keeps the kit cells' storage nodes from flipping inside one step.
-.options klu method=gear trtol=1 cshunt=1e-16
+* Long steps across the fast le and gate_n edges upset the output latch, so trtol = 1,
+* reltol = 1e-4 and a 0.1 fF shunt on every node, as in the whole-ADC decks.
+.options klu method=gear trtol=1 reltol=1e-4 cshunt=1e-16
 .save v(vdd_cmp) v(latch_enable) v(dec) i(vcmp) i(vdly) i(vib)
 
 .control

@@ -1,17 +1,24 @@
-# Comparator: set/reset output latch flipped at le's fall in the simulator
+# Comparator: set/reset output latch flipped in the simulator
 
 With the D1 output stage (an le-gated set/reset latch of kit NAND2 cells) in place, the new
-held-zero part of `cmp_resolve` failed at typical, word -16, with X 300 mV below the trip
-point: dec was 0 through the window and turned to 1 as le fell (between 1.38 and 1.40 us),
-and the flop read 1 at the next clock edge (schematic, `signoff sim ... cmp_resolve --corner
-typical`). The same deck run without the sign-off command's ngspice settings held its 0.
+held-zero part of `cmp_resolve` failed (schematic, `signoff sim ... cmp_resolve`):
 
-Cause: numerical. When le falls, reset_n is released and the NAND pair becomes bistable. One
-long time step across that edge let Newton settle on the other state, although the latch has
-no path to it (dec_n stays high while dec is low). The kit NAND2 cells inside the comparator
-are supplied from the kit's plain netlist (see signoff/pending, kit_cells_extracted), so their
-nodes carry only gate capacitance.
+- typical, word -16, X 300 mV below the trip point: dec was 0 through the window and turned to
+  1 as le fell, and the flop read 1 at the next clock edge;
+- slow, word 15: in one run dec read 0.82 V at le's fall with 0.9 mV above the trip point,
+  and in a rerun with a 0.1 fF node shunt dec turned to 1 at the next clock rise with X 300 mV
+  below the trip point.
 
-Fix: the comparator decks add a 0.1 fF shunt on every node (`cshunt=1e-16`), as the
-whole-ADC decks do. The same run then held its 0 at every word, and the slack moved from
-933 to 922 ns at word -16 on the extra capacitance. The real latch is not changed.
+Cause: numerical. Once le falls the NAND pair is bistable, and one long time step across an
+edge elsewhere let Newton settle on the other state, although the latch has no path to it
+(dec_n stays high while dec is low). The kit NAND2 cells inside the comparator are supplied
+from the kit's plain netlist (signoff/pending, kit_cells_extracted), so their inner nodes
+carry no junction capacitance. The same slow-corner deck held its states with any one of a
+1 ns step limit, reltol = 1e-4, or the default sparse solver in place of KLU; all three gave
+a slack of 886 to 887 ns at word 15.
+
+Fix: the comparator decks run with reltol = 1e-4 and a 0.1 fF node shunt, the settings of the
+whole-ADC decks, and `cmp_resolve` runs every transient at a 1 ns step limit. With the first
+two alone the slow corner still flipped once, at the next clock rise with X 1 mV below the
+trip point (word 0). With the step limit the whole bench held every state at slow, in
+4.6 CPU-minutes against about 2 at a 5 ns limit. The latch itself is not changed.
