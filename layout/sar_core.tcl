@@ -119,43 +119,37 @@ set half [expr {[llength $tails] / 2}]
 lappend plan [list [concat [lrange $tails 0 $half-1] mb [lrange $tails $half end]]]
 set pairline {dummy0 m1a m2a m2b m1b m1c m2c m2d m1d dummy1}
 lappend plan [list {mo1 mbp1 mbp2 mbp3 mr1 mg1 m5 mr3 m3 cf1} $pairline {cf2 m4 mr4 m6 mg2 mr2 mbn3 mbn2 mbn1 mo2}]
-# trim rows: pairs (j, n+1-j) from the outside in, the odd middle element in the last row
 set ntrim 0
 dict for {n d} $devs {if {[regexp {^sp([0-9]+)$} $n -> k]} {set ntrim [expr {max($ntrim,$k)}]}}
-set npairs [expr {$ntrim / 2}]
-set trows 3
-set per [expr {($npairs + $trows - 1) / $trows}]
-for {set r 0} {$r < $trows} {incr r} {
-    set left {}
-    set right {}
-    for {set j [expr {$r*$per+1}]} {$j <= min(($r+1)*$per, $npairs)} {incr j} {
-        lappend left $j
-        set right [linsert $right 0 [expr {$ntrim+1-$j}]]
-    }
-    set mid {}
-    if {$r == $trows-1 && $ntrim % 2} {set mid [expr {$npairs+1}]}
-    set g {}
-    foreach j $left {lappend g ce$j sp$j sn$j}
-    foreach j $mid {lappend g ce$j sp$j sn$j}
-    foreach j $right {lappend g sn$j sp$j ce$j}
-    lappend plan [list $g]
-    set trimrow($r) [concat $left $mid $right]
+# The trim array stands in three rows stacked above the pair: the integ_p switches, the
+# capacitors, the integ_n switches, element j in one slot of all three, 1 at the left to
+# 31 at the right, so j and 32-j mirror about the pair's axis. The integ_p row stands
+# upside down, so that the two switch rows mirror each other about the capacitors; integ_p
+# runs above its row and integ_n below its own, over no other column, and each element's
+# own node is one straight metal2 column through its slot.
+set slots {}
+for {set j 1} {$j <= $ntrim} {incr j} {lappend slots $j}
+set stackrole [dict create]
+foreach role {sp ce sn} {
+    dict set stackrole [llength $plan] $role
+    lappend plan [list [lmap j $slots {set x $role$j}]]
 }
-set belowrows [list 1 2 3 4]
+set belowrows [list 1]
 # bias switch, output latch, decoder heads
 lappend plan [list {mpdp mpdn msw mcl} {set reset hold hold_n} {sign row1 row2 row3 row4} {row5 row6 row7 col1 col2 col3}]
-# decoder slices, three to a tap group, in the trim rows' order, in two rows
-set groups {}
-foreach r {0 1 2} {
+# decoder slices, three to a tap group, in two rows: odd elements in the first, even in
+# the second, each in the slots' order, so that each select runs nearly straight up
+foreach par {1 0} {
+    set groups {}
     set g {}
-    foreach j $trimrow($r) {
+    foreach j $slots {
+        if {$j % 2 != $par} continue
         lappend g seln$j sel$j
         if {[llength $g] == 6} {lappend groups $g; set g {}}
     }
     if {[llength $g]} {lappend groups $g}
+    lappend plan $groups
 }
-set half [expr {([llength $groups] + 1) / 2}]
-lappend plan [lrange $groups 0 $half-1] [lrange $groups $half end]
 
 # plan names: the instance names without their x
 set byname [dict create]
@@ -259,8 +253,10 @@ proc device_geo {model w l tmp} {
     foreach lay {nmos pmos nmoslvt pmoslvt pmoshvt} {
         if {[dict exists $r $lay]} {set grect [lindex [dict get $r $lay] 0]}
     }
+    set nw {}
+    if {[dict exists $r nwell]} {set nw [lindex [dict get $r nwell] 0]}
     set g [dict create gate $gate src [lindex $sd 0] drn [lindex $sd end] fixed [dict get $r FIXED] ext $ext \
-               grect $grect poly [dict get $r poly]]
+               grect $grect poly [dict get $r poly] nwell $nw]
     dict set geo $key $g
     return $g
 }
@@ -355,6 +351,7 @@ proc place_row {row ybot} {
     foreach it $items {
         lassign $it kind s xo
         set x [expr {$x0+$xo}]
+        if {[dict exists $::fixedx $s]} {set x [dict get $::fixedx $s]}
         if {$kind eq "tap"} {
             if {$::draw} {
                 box $x $ybot $x $ybot
@@ -430,13 +427,22 @@ proc place_row {row ybot} {
             }
             continue
         }
-        # transistor with its guard ring
+        # transistor with its guard ring, upside down where listed in flipy
+        set flip [expr {$s in $::flipy}]
         set g [device_geo $model [dict get $pars w] [dict get $pars l] $tmp]
         lassign [dict get $g ext] ex1 ey1 ex2 ey2
         lassign [dict get $g fixed] fx1 fy1 fx2 fy2
         if {$::draw} {
             box [expr {$x+($fx1-$ex1)}] [expr {$ybot+($fy1-$ey1)}] [expr {$x+($fx1-$ex1)}] [expr {$ybot+($fy1-$ey1)}]
             magic::gencell sky130::$model $full w [dict get $pars w] l [dict get $pars l] nf 1 guard 1 botc 0
+            if {$flip} {
+                select cell $full
+                set before [box values]
+                upsidedown
+                select cell $full
+                if {[box values] ne $before} {error "$full: flipped from $before to [box values]"}
+                select clear
+            }
         }
         # ODD LENGTHS
         # The generator centres the gate, so a length of an odd number of 5 nm steps comes
@@ -472,6 +478,19 @@ proc place_row {row ybot} {
         lassign [dict get $g src] sx sy
         lassign [dict get $g drn] dx dy
         lassign [dict get $g gate] gx gy
+        if {$flip} {
+            set oy [expr {$ybot+$ey2}]
+            set sy [expr {-$sy}]
+            set dy [expr {-$dy}]
+            set gy [expr {-$gy}]
+        }
+        # the row's n-well, one piece
+        set nw [dict get $g nwell]
+        if {[llength $nw]} {
+            lassign $nw nx1 ny1 nx2 ny2
+            if {$flip} {lassign [list [expr {-$ny2}] [expr {-$ny1}]] ny1 ny2}
+            lappend ::rownw [list [expr {$ox+$nx1}] [expr {$oy+$ny1}] [expr {$ox+$nx2}] [expr {$oy+$ny2}]]
+        }
         set sx [expr {$ox+$sx}]
         set sy [expr {$oy+$sy}]
         set dx [expr {$ox+$dx}]
@@ -497,14 +516,55 @@ proc place_row {row ybot} {
     return [list $pins $hmax]
 }
 
+# SLOTS OF THE STACKED TRIM ROWS
+# One pitch for all three rows. The capacitor stands so that its gate column falls on the
+# switches' source column, where the element's node runs straight up through the slot.
+proc rel_geo {s} {
+    global byname devs tmp
+    lassign [dict get $devs [dict get $byname $s]] model nodes pars
+    set g [device_geo $model [dict get $pars w] [dict get $pars l] $tmp]
+    lassign [dict get $g ext] ex1 ey1 ex2 ey2
+    return [list [expr {$ex2-$ex1}] [expr {[lindex [dict get $g src] 0]-$ex1}] [expr {[lindex [dict get $g drn] 0]-$ex1}]]
+}
+set fixedx [dict create]
+set flipy [lmap j $slots {set x sp$j}]
+set colgap [u 0.46]
+set mincol [u 0.4]
+set pitch 0
+set cleft {}
+foreach j $slots {
+    lassign [rel_geo sp$j] wp sxp dxp
+    lassign [rel_geo sn$j] wn sxn dxn
+    if {$wp != $wn || $sxp != $sxn || $dxp != $dxn} {error "sp$j and sn$j differ in size"}
+    lassign [rel_geo ce$j] wc sxc dxc
+    set pitch [expr {max($pitch, $wp, $dxp - $sxp + 2*$colgap + $mincol, $dxc - $sxc + 2*$colgap + $mincol)}]
+    lappend cleft [list [expr {$sxp - $dxc - $colgap}] $wc]
+}
+for {set k 0} {$k < [llength $slots]-1} {incr k} {
+    lassign [lindex $cleft $k] l0 w0
+    lassign [lindex $cleft $k+1] l1 w1
+    set pitch [expr {max($pitch, $l0 + $w0 + [u 0.3] - $l1)}]
+}
+set pitch [expr {($pitch+1)/2*2}]
+set mid [expr {([llength $slots]-1)/2.0}]
+set k 0
+foreach j $slots {
+    set base [expr {int(round(($k-$mid)*$pitch - $wp/2.0))}]
+    dict set fixedx sp$j $base
+    dict set fixedx sn$j $base
+    dict set fixedx ce$j [expr {$base + [lindex $cleft $k 0]}]
+    incr k
+}
+puts "trim slots: [llength $slots] at [expr {$pitch/200.0}] um"
+
 # TRACKS
 # Above every row runs a channel of metal3 tracks, one net a track segment; every pin rises
 # on its own metal2 column to its net's track, and a net in several rows joins its tracks
-# by one metal4 column.
+# by one metal4 column. The integ_p switches' row sends its columns down instead.
 # The integrating and latch nodes set the comparator's speed and the trim's reach: their
-# tracks lie lowest, for the shortest columns, one empty track apart.
+# tracks lie nearest their rows, for the shortest columns, one empty track apart.
 set quiet {xcmp_integ_p xcmp_integ_n xcmp_latch_p xcmp_latch_n}
-set localdown xcmp_elem*
+set elemnets xcmp_elem*
 # Left-edge assignment of one row's nets to metal3 tracks; a net in several rows also
 # reaches its metal4 column.
 proc assign_tracks {pins m4col} {
@@ -575,6 +635,7 @@ set m4used {}
 set nets [concat [lmap n $quiet {if {[dict exists $netrows $n]} {set n} else continue}] \
                  [lmap n [dict keys $netrows] {if {$n in $quiet} continue; set n}]]
 foreach n $nets {
+    if {[string match $elemnets $n]} continue
     set rs [dict get $netrows $n]
     if {[llength [lsort -unique $rs]] < 2} continue
     set xs [lsort -integer [dict get $netxs $n]]
@@ -635,41 +696,67 @@ erase *
 set ybot 0
 set tracky [dict create]
 set trackx [dict create]
+set straight [dict create]
 set r 0
 foreach row $plan {
-    # Below the row: first the trim elements' own nodes, each on a short bus that the row's
-    # other columns never reach, then the quiet nets' buses (integ_p, integ_n, latch_p,
-    # latch_n), crossed by no other column.
+    set role [expr {[dict exists $stackrole $r] ? [dict get $stackrole $r] : ""}]
+    # Below the pair's row: the quiet nets' buses (integ_p, integ_n, latch_p, latch_n),
+    # crossed by no other column.
     set down {}
     if {[dict exists $busorder $r]} {set down [dict get $busorder $r]}
-    set loc {}
-    foreach q [lindex $rowpins $r] {
-        set n [lindex $q 0]
-        if {[string match $localdown $n] && ![dict exists $m4col $n]} {lappend loc $q}
+    set room [expr {[llength $down]*[u 1.6]}]
+    # The two switch rows face each other across the capacitors, the integ_p row upside
+    # down: integ_p's bus lies above its row and integ_n's below its own, and the selects
+    # and wells leave outwards.
+    if {$role eq "sn"} {
+        set down [lmap n $quiet {if {[string match *integ_n $n]} {set n} else continue}]
+        set room [expr {[llength $down]*[u 1.6]}]
     }
-    lassign [assign_tracks $loc {}] ltrack nloc
-    set qbase [expr {$nloc ? $nloc*[u 0.8] + [u 0.4] : 0}]
-    set room [expr {$qbase + [llength $down]*[u 1.6]}]
+    if {$role eq "sp"} {
+        set down {}
+        set opins [lmap q [lindex $rowpins $r] {
+            set n [lindex $q 0]
+            if {$n in $quiet || [string match $elemnets $n]} continue
+            set q
+        }]
+        lassign [assign_tracks $opins $m4col] otrack notr
+        set room [expr {$notr*[u 0.8]}]
+    }
     if {$room} {set ybot [expr {$ybot + $room + [u 0.4]}]}
+    set rownw {}
     lassign [place_row $row $ybot] pins h
+    # the switches' wells stand apart by less than the well spacing: join them
+    if {$role in {sp sn}} {
+        set x1 [tcl::mathfunc::min {*}[lmap b $rownw {lindex $b 0}]]
+        set y1 [tcl::mathfunc::min {*}[lmap b $rownw {lindex $b 1}]]
+        set x2 [tcl::mathfunc::max {*}[lmap b $rownw {lindex $b 2}]]
+        set y2 [tcl::mathfunc::max {*}[lmap b $rownw {lindex $b 3}]]
+        rect nwell $x1 $y1 $x2 $y2
+    }
+    if {$role ne ""} {
+        # the element's own node: one straight column, drawn after the rows
+        set pins [lmap q $pins {
+            lassign $q n x y
+            if {[string match $elemnets $n]} {dict lappend straight $n [list $x $y]; continue}
+            set q
+        }]
+    }
     set up {}
     set dn {}
     foreach q $pins {
-        if {[lindex $q 0] in $down} {
+        if {[lindex $q 0] in $down || ($role eq "sp" && [lindex $q 0] ni $quiet)} {
             lappend dn $q
-        } elseif {![dict exists $ltrack [lindex $q 0]]} {
+        } else {
             lappend up $q
         }
     }
     lassign [assign_tracks $up $m4col] track ntr
     set ch [expr {$ybot+$h+[u 1.0]}]
+    # the stacked rows stand close, for short element nodes
+    if {$role in {sp ce}} {set ch [expr {$ybot+$h+[u [expr {$role eq "sp" ? 0.2 : 0.1}]]}]}
     dict for {n kab} $track {
         lassign $kab k a b
         dict set track $n [list [expr {$ch + $k*[u 0.8] + [u 0.4]}] $a $b]
-    }
-    dict for {n kab} $ltrack {
-        lassign $kab k a b
-        dict set track $n [list [expr {$ybot - [u 0.6] - $k*[u 0.8]}] $a $b]
     }
     set k 0
     foreach n $down {
@@ -677,8 +764,15 @@ foreach row $plan {
         if {![llength $xs]} continue
         if {[dict exists $m4col $n]} {lappend xs [dict get $m4col $n]}
         set xs [lsort -integer $xs]
-        dict set track $n [list [expr {$ybot - [u 0.6] - $qbase - $k*[u 1.6]}] [lindex $xs 0] [lindex $xs end]]
+        dict set track $n [list [expr {$ybot - [u 0.6] - $k*[u 1.6]}] [lindex $xs 0] [lindex $xs end]]
         incr k
+    }
+    if {$role eq "sp"} {
+        lassign [assign_tracks [lmap q $dn {if {[lindex $q 0] in $quiet} continue; set q}] $m4col] otrack notr
+        dict for {n kab} $otrack {
+            lassign $kab kk a b
+            dict set track $n [list [expr {$ybot - [u 0.6] - $kk*[u 0.8]}] $a $b]
+        }
     }
     dict for {n tab} $track {
         lassign $tab ty a b
@@ -697,7 +791,17 @@ foreach row $plan {
         rect metal3 [expr {$x-33}] [expr {$ty-40}] [expr {$x+33}] [expr {$ty+40}]
     }
     set ybot [expr {$ch + $ntr*[u 0.8] + [u 1.2]}]
+    if {$role eq "sp"} {set ybot [expr {$ch + [u 1.0]}]}
+    if {$role eq "ce"} {set ybot [expr {$ch + [u 0.8]}]}
     incr r
+}
+
+# ELEMENT NODES
+dict for {n xys} $straight {
+    set xs [lsort -unique [lmap p $xys {lindex $p 0}]]
+    if {[llength $xs] != 1 || [llength $xys] != 3} {error "$n: pins not in one column: $xys"}
+    set ys [lsort -integer [lmap p $xys {lindex $p 1}]]
+    rect metal2 [expr {$xs-26}] [lindex $ys 0] [expr {$xs+26}] [lindex $ys end]
 }
 
 # METAL4 COLUMNS
