@@ -1,8 +1,9 @@
 * Front end of caudal-sar for offset work: switch, DAC held at mid-code, comparator, bias and
 * window, as the first decision of a conversion sees them. One read is one transient: X is
-* sampled at the operating point with the switch on, smp falls at 0.3 us, the window fires at
-* the clock fall at 0.5 us and dec is read at 2.9 us, after the longest window. Sources named
-* v* are the tester's pins.
+* sampled at the operating point with the switch on, smp falls at 20 ns, the window fires at
+* the clock fall at 60 ns and dec is read by 2.5 us, after the longest window, or as soon as
+* the output latch has taken the decision (tools/trim.py). Sources named v* are the tester's
+* pins.
 
 * SIMULATOR
 * KLU takes about a fifth off each read; the front end runs no .noise.
@@ -24,9 +25,13 @@ Vvref vref_src 0 {vref}
 Rvref vref_src vref {rsrc}
 
 * CONTROL AS THE LOGIC DRIVES IT
-Vsmp smp_src 0 pwl(0 {vdd} 0.3u {vdd} 0.305u 0)
+* Sampling and window start 40 ns apart: the switch's charge has settled within the edge, and
+* a quiet lead-in would only cost time steps. The ramp's corners at 22.5 and 23.5 ns, on the
+* straight line, hold the time step short while the switch opens: longer steps across its
+* charge split moved the trip points by 0.2 mV (doc/failures/front-end-sampling-edge-step.md).
+Vsmp smp_src 0 pwl(0 {vdd} 20n {vdd} 22.5n {0.5*vdd} 23.5n {0.3*vdd} 25n 0)
 Xbsmp smp_src 0 0 vdd_tb vdd_tb smp sky130_fd_sc_hd__buf_1
-Vclk clk_src 0 pwl(0 {vdd} 0.5u {vdd} 0.505u 0)
+Vclk clk_src 0 pwl(0 {vdd} 60n {vdd} 65n 0)
 Xbclk clk_src 0 0 vdd_tb vdd_tb clk sky130_fd_sc_hd__buf_2
 Ven en_src 0 {vdd}
 Xben en_src 0 0 vdd_tb vdd_tb en sky130_fd_sc_hd__buf_1
@@ -56,8 +61,7 @@ Xbt0 t0 0 0 vdd_tb vdd_tb trim0 sky130_fd_sc_hd__buf_1
 * BLOCKS
 Xswitch vdd_fe 0 vin x smp sar_switch
 Xdac vdd_fe 0 x d8 d7 d6 d5 d4 d3 d2 d1 d0 sar_dac
-Xcmp vdd_fe 0 x vref nbias gate_n rst_n le trim4 trim3 trim2 trim1 trim0 dec sar_cmp
-Xbias vdd_fe 0 ibias pd nbias sar_bias
+Xcore vdd_fe 0 x vref ibias pd gate_n rst_n le trim4 trim3 trim2 trim1 trim0 dec nbias sar_core
 Xdelay vdd_fe 0 clk en nbias gate_n rst_n le sar_delay
 Xcref1 vref 0 sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 Xcref2 vref 0 sky130_fd_pr__cap_mim_m3_1 w=16 l=16

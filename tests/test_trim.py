@@ -1,3 +1,4 @@
+import random
 import sys
 from pathlib import Path
 
@@ -124,6 +125,15 @@ def test_trip_point_known_answer():
     assert abs(trip - (VREF + 3.0e-3 - 2 * STEP)) < 10e-6
 
 
+def test_trip_point_reads_both_ends():
+    die = PlantedDie(3.0e-3)
+    seen = []
+    original = die.set_input
+    die.set_input = lambda volts: (seen.append(volts), original(volts))
+    trim.trip_point(die, 0, VREF - 8e-3, VREF + 8e-3, 100e-6)
+    assert seen[:2] == [VREF - 8e-3, VREF + 8e-3]
+
+
 def test_trip_point_outside_bracket_fails():
     with pytest.raises(trim.TrimFailure):
         trim.trip_point(PlantedDie(9e-3), 0, VREF - 4e-3, VREF + 4e-3, 10e-6)
@@ -175,3 +185,248 @@ def test_word_bits_twos_complement():
     assert trim.word_bits(-1) == [1, 1, 1, 1, 1]
     with pytest.raises(ValueError):
         trim.word_bits(16)
+
+
+# MISREADS
+
+class LoggedDie(PlantedDie):
+    """Records every read as (word, input, true decision)."""
+
+    def __init__(self, offset, **kwargs):
+        super().__init__(offset, **kwargs)
+        self.log = []
+
+    def truth(self):
+        return 1 if self.volts - VREF > self.trip(self.word) else 0
+
+    def read(self, count):
+        self.log.append((self.word, self.volts, self.truth()))
+        return super().read(count)
+
+
+class OneMisread(LoggedDie):
+    """Reads one conversion of read call `index` as 1 where the die decides 0."""
+
+    def __init__(self, offset, index):
+        super().__init__(offset)
+        self.index = index
+
+    def read(self, count):
+        readings = super().read(count)
+        if len(self.log) - 1 == self.index and readings[0] == 0:
+            readings[0] = 1
+        return readings
+
+
+class MisreadPoint(LoggedDie):
+    """Reads 1 every time at given words and inputs where the die decides 0, as a simulator
+    misread repeats."""
+
+    def __init__(self, offset, word, volts, *more):
+        super().__init__(offset)
+        self.points = {(word, volts), *more}
+
+    def read(self, count):
+        readings = super().read(count)
+        if (self.word, self.volts) in self.points:
+            return [1] * count
+        return readings
+
+
+def clean_run(offset):
+    die = LoggedDie(offset)
+    word, _ = trim.trim(die, VREF, LSB)
+    return word, die.log
+
+
+@pytest.mark.parametrize("offset", [1.3e-3, -11.0e-3, 6.1e-3, 0.09e-3])
+def test_single_misread_outvoted(offset):
+    word, log = clean_run(offset)
+    for index in range(len(log)):
+        assert trim.trim(OneMisread(offset, index), VREF, LSB)[0] == word
+
+
+@pytest.mark.parametrize("offset", [1.3e-3, -11.0e-3, 6.1e-3, 0.09e-3, -3.47e-3])
+def test_repeated_misread_right_word_or_failure(offset):
+    # Every point the clean search reads as 0, and every word at vref, in turn misread as 1.
+    word, log = clean_run(offset)
+    points = {(w, v) for w, v, truth in log if truth == 0}
+    points |= {(w, VREF) for w in range(trim.WORD_MIN, trim.WORD_MAX + 1)}
+    passes = failures = 0
+    for point_word, volts in sorted(points):
+        die = MisreadPoint(offset, point_word, volts)
+        if die.trip(point_word) < volts - VREF:
+            continue
+        try:
+            chosen, _ = trim.trim(die, VREF, LSB)
+        except trim.TrimFailure:
+            failures += 1
+            continue
+        assert chosen == word, f"misread at word {point_word}, {volts:.6f} V"
+        passes += 1
+    assert passes > 0 and failures > 0
+
+
+def test_review_case_words_0_and_minus_8_misread():
+    # Sign change at words 0/+1, words 0 and -8 read 1 at vref: the first cut passed on -8.
+    offset = 1.6e-3
+    clean = trim.trim(PlantedDie(offset), VREF, LSB)[0]
+    assert clean == 1
+    die = MisreadPoint(offset, 0, VREF, (-8, VREF))
+    try:
+        chosen, _ = trim.trim(die, VREF, LSB)
+    except trim.TrimFailure:
+        return
+    assert chosen == clean
+
+
+# NOISE
+
+class NoisyDie(PlantedDie):
+    """Input-referred noise of `rms` volts on every conversion, from a seeded generator."""
+
+    def __init__(self, offset, rms, seed):
+        super().__init__(offset)
+        self.rms = rms
+        self.random = random.Random(seed)
+
+    def read(self, count):
+        self.reads += count
+        trip = self.trip(self.word)
+        return [1 if self.volts - VREF + self.random.gauss(0.0, self.rms) > trip else 0
+                for _ in range(count)]
+
+
+@pytest.mark.parametrize("seed", [1, 2, 3])
+def test_noisy_die_trims_within_one_lsb(seed):
+    generator = random.Random(100 + seed)
+    for _ in range(20):
+        offset = generator.uniform(-30e-3, 30e-3)
+        die = NoisyDie(offset, 150e-6, seed)
+        word, residual = trim.trim(die, VREF, LSB, reads=3, resolution=200e-6)
+        assert abs(offset - word * STEP) <= LSB
+        assert abs(residual - (offset - word * STEP)) < 0.6e-3
+
+
+def test_noisy_die_majority_of_three():
+    die = NoisyDie(4.0e-3, 150e-6, 7)
+    trim.trim(die, VREF, LSB, reads=3, resolution=200e-6)
+    assert die.reads % 3 == 0 and die.reads > 0
+
+
+# BRACKET CHECK
+
+class CountedDie(PlantedDie):
+    def __init__(self, offset, **kwargs):
+        super().__init__(offset, **kwargs)
+        self.searches = 0
+
+    def set_input(self, volts):
+        super().set_input(volts)
+
+    def set_trim(self, word):
+        super().set_trim(word)
+
+
+def searches_run(monkeypatch):
+    count = []
+    original = trim.first_word_high
+
+    def counted(*args, **kwargs):
+        count.append(1)
+        return original(*args, **kwargs)
+
+    monkeypatch.setattr(trim, "first_word_high", counted)
+    return count
+
+
+def test_gap_too_wide_fails_after_one_retry(monkeypatch):
+    # Words 2 and 3 lie 2.5 nominal steps apart, around vref.
+    steps = [STEP] * 31
+    steps[16 + 2] = 2.5 * trim.NOMINAL_STEP
+    die = PlantedDie(2 * STEP + 1.25 * trim.NOMINAL_STEP, steps=steps)
+    count = searches_run(monkeypatch)
+    with pytest.raises(trim.TrimFailure) as failure:
+        trim.trim(die, VREF, LSB)
+    assert len(count) == 2
+    assert "apart" in str(failure.value)
+
+
+def test_gap_too_narrow_fails_after_one_retry(monkeypatch):
+    steps = [STEP] * 31
+    steps[16 + 2] = 0.4 * trim.NOMINAL_STEP
+    die = PlantedDie(2 * STEP + 0.5e-3, steps=steps)
+    count = searches_run(monkeypatch)
+    with pytest.raises(trim.TrimFailure):
+        trim.trim(die, VREF, LSB)
+    assert len(count) == 2
+
+
+def test_no_bracket_fails_after_one_retry(monkeypatch):
+    # Word 3 reads 1 at every input: its trip point is nowhere near vref.
+    die = MisreadPoint(3 * STEP - 1.0e-3, 3, None)
+    die.read = lambda count, die=die: [1] * count if die.word == 3 else PlantedDie.read(die, count)
+    count = searches_run(monkeypatch)
+    with pytest.raises(trim.TrimFailure):
+        trim.trim(die, VREF, LSB)
+    assert len(count) == 2
+
+
+def test_gap_within_limits_passes(monkeypatch):
+    steps = [STEP] * 31
+    steps[16 + 2] = 1.9 * trim.NOMINAL_STEP
+    die = PlantedDie(2 * STEP + 1.0e-3, steps=steps)
+    count = searches_run(monkeypatch)
+    word, residual = trim.trim(die, VREF, LSB)
+    assert len(count) == 1 and word == 2
+    assert abs(residual - 1.0e-3) < 0.2e-3
+
+
+# WORD SEARCH
+
+@pytest.mark.parametrize("guess", [None, -16, -5, 0, 4, 15])
+@pytest.mark.parametrize("offset", [-37e-3, -12.1e-3, 0.3e-3, 8.8e-3, 35.5e-3])
+def test_word_search_any_guess(guess, offset):
+    die = PlantedDie(offset)
+    upper = trim.first_word_high(die, VREF, 3, guess)
+    assert die.trip(upper) < 0 < die.trip(upper - 1)
+
+
+# WINDOWS
+
+def test_trip_near_moves_out_to_the_trip():
+    die = PlantedDie(9.0e-3)
+    trip = trim.trip_near(die, 0, VREF, 2e-3, 50e-6, widen=4)
+    assert abs(trip - (VREF + 9.0e-3)) < 50e-6
+    below = trim.trip_near(PlantedDie(-9.0e-3), 0, VREF, 2e-3, 50e-6, widen=4)
+    assert abs(below - (VREF - 9.0e-3)) < 50e-6
+
+
+def test_trip_near_gives_up_past_its_reach():
+    with pytest.raises(trim.TrimFailure):
+        trim.trip_near(PlantedDie(20e-3), 0, VREF, 2e-3, 50e-6, widen=2)
+
+
+def test_trip_point_guard_catches_misread_in_bisection():
+    # The bisection's first point, 2 mV below the trip, misread as 1 every time.
+    die = MisreadPoint(2.0e-3, 0, VREF)
+    with pytest.raises(trim.TrimFailure):
+        trim.trip_point(die, 0, VREF - 4e-3, VREF + 4e-3, 100e-6)
+
+
+@pytest.mark.parametrize("offset", [20e-3, -20e-3, 0.7e-3, -33e-3, 35e-3, -3.2e-3])
+def test_center_gives_the_same_word(offset):
+    die = PlantedDie(offset)
+    center = trim.trip_near(die, 0, VREF, 3e-3, 0.375e-3, widen=8, guard=0)
+    assert abs(center - (VREF + offset)) < 0.2e-3
+    word, residual = trim.trim(die, VREF, LSB, resolution=0.3e-3, center=center)
+    assert word == trim.trim(PlantedDie(offset), VREF, LSB)[0]
+    assert abs(residual - (offset - word * STEP)) < 0.16e-3
+
+
+def test_center_off_falls_back_to_whole_window():
+    # A centre 2 mV off still finds the word, through the whole windows.
+    die = PlantedDie(6.1e-3)
+    word, residual = trim.trim(die, VREF, LSB, resolution=0.2e-3, center=VREF + 8.1e-3)
+    assert word == 3
+    assert abs(residual - (6.1e-3 - 3 * STEP)) < 0.11e-3

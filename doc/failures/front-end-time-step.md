@@ -21,3 +21,8 @@ more, so the trim searches were trimmed to 0.2 mV resolution and reuse the word 
 The whole-ADC decks keep a 50 ns limit with reltol 1e-4 for run time. Their codes moved by
 one or two codes (341 to 343 at typical) between runs that differed only in solver settings,
 so a single whole-ADC code carries about that much numerical uncertainty.
+
+With the set/reset output latch and the kit cells from their extracted layouts, 20 ns no longer
+agreed with 1 ns (0.21 mV at word 0): steps across the sampling switch's turn-off, not the step
+limit as such, misplaced the charge on X. The read that replaced these settings is in
+front-end-sampling-edge-step.md.

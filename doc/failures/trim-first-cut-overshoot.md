@@ -17,3 +17,5 @@ Those steps were measured under earlier simulator settings. Under Gear with a 20
 (front-end-time-step.md) the signoff run at 3f26ae6 reads 3.83 mV between words -16 and -15
 and 2.56 mV between -10 and -9, so trim_step is missed again and the element sizes must be
 refitted from a sweep under the current settings (pending).
+
+The refit from the sweep under the present settings is in trim-step-refit.md.

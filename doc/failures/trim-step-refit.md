@@ -1,0 +1,35 @@
+# Trim array: refit of the step from the sweep that CI runs
+
+trim_step was missed at typical: 3.83 mV between words -16 and -15 in the signoff run at
+3f26ae6 (schematic blocks, kit cells from the kit's netlists, Gear, 20 ns step limit, reads to
+2.9 us). The element sizes were fitted to a sweep under earlier simulator settings.
+
+Each attempt below is `signoff sim signoff/caudal_sar.toml trim_sweep --corner typical`
+(schematic blocks, every kit cell from its extracted layout, Gear, no mismatch), with the read of
+front-end-sampling-edge-step.md (ramp corners, early stop); steps in mV.
+
+| attempt | element lengths | step limit | largest step | smallest step | range (smaller side) |
+|---|---|---|---|---|---|
+| 0: the earlier sizes | as fitted before | 20 ns | 2.58 (element 31) | 2.22 (elements 1, 29) | 36.24 |
+| 1: each length scaled by 2.39 mV over its step, drawn 40 % to the mean | refit | 20 ns | 2.56 (element 29) | 2.24 (element 31) | 36.02 |
+| 2: step taken proportional to the length, 2.38 mV target, two sweeps averaged | refit | 20 ns | 2.56 (element 1) | 2.28 | 36.06 |
+| 3: sizes of attempt 2 | unchanged | 10 ns | 2.486 (element 4) | 2.32 | 36.09 |
+| 4: elements 4, 27 and 30 one 0.005 um step shorter | refit | 10 ns | 2.486 (element 1) | 2.355 | 36.02 |
+
+The 3.83 mV step of the signoff run does not return with the early-stopping read: word -16's
+trip moved, not the element.
+
+Cause of the scatter between attempts: the sweep's step is the difference of two trip points,
+and at a 20 ns step limit decisions near a trip flip back and forth over up to 0.12 mV of vin
+(word -15 of attempt 2 read 1 at 33.91 mV, 0 from 33.93 to 34.01 mV and 1 from 34.03 mV; at
+10 ns the same scan turns once, at 34.03 mV). Single steps so scattered by about 0.1 mV, as
+large as the margin between 2.334 mV (35 mV over 15 words) and 2.5 mV. Across attempts 0 to 2
+a step followed its element's gate length alone (best fit of step ratio to length ratio with no
+fixed part, 2.6 % rms), so the MOS capacitor's gate area is the steered capacitance.
+
+Fix: the sweep reads at a 10 ns step limit (tools/trim_bench.py; 8 % more Newton iterations a
+read), and the lengths of attempt 4 (tools/gen_cmp_trim.py): trim_step 2.486 mV (at most 2.5)
+and trim_range 36.02 mV (at least 35), met on the schematic blocks with extracted kit cells.
+The margin on the step, 0.014 mV, is smaller than the 20 ns scatter; a change in the
+comparator or its kit cells needs the sweep run again. The 0.005 um grid moves a step by
+about 0.05 mV, so the lengths cannot place every step closer to 2.38 mV.
