@@ -69,7 +69,7 @@ CLEAN += $(BUILD)/sar_ctrl.json $(BUILD)/sar_ctrl.log $(BUILD)/sar_logic.spice \
 # Code 341 and convert's eight codes at each corner at a 2 ns step limit, and one conversion
 # with the kit-cell controller, through signoff sim; writes doc/reference_codes.md and
 # benches/reference_codes.cir. Rerun after every circuit change.
-reference: logic
+reference: logic layout
 	$(PYTHON) tools/reference.py run --jobs 2
 
 # GENERATED NETLISTS
@@ -89,7 +89,7 @@ test: logic netlists
 # Every configuration in signoff/, whole. The verdict is the last line of each run.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-signoff: logic netlists
+signoff: logic netlists layout
 	@echo "Open items (signoff/pending):"; cat signoff/pending; echo
 	@set -e; for config in $(CONFIGS); do $(SIGNOFF) run $$config; done
 
@@ -98,7 +98,7 @@ check: test signoff
 # CROSSINGS
 # Each block's shortest bench at the crossings of the specification's ranges, outside CI.
 # The record is doc/crossings.md, failures too.
-crossings: logic netlists
+crossings: logic netlists layout
 	$(PYTHON) tools/crossings.py --jobs 4
 
 # LAYOUT

@@ -1,12 +1,6 @@
-* Whole-ADC bench fixture: supplies, bias source, drivers, loads and the macro.
-* The deck sets vin, t_pd (power-down release), start_level and trim_word before including it.
-
-* SIMULATOR
-* The kit's flip-flops and latches have almost no capacitance on their internal nodes, and in
-* a long step across another block's fast edge they can flip. reltol 1e-4 and a 0.1 fF shunt
-* on every node (cshunt) keep them; the shunt is far below any real node's capacitance.
-* KLU takes about a third off the run time.
-.options reltol=1e-4 klu cshunt=1e-16
+* Whole-ADC bench fixture: supplies, bias source, drivers and loads around the macro Xadc.
+* The deck sets vin, t_pd (power-down release), start_level and trim_word, places Xadc and
+* chooses the simulator options.
 
 * SUPPLIES
 * The macro's supply is measured alone; the bench's drivers and loads have their own.
@@ -51,10 +45,6 @@ Xbt3 t3 0 0 vdd_tb vdd_tb trim3 sky130_fd_sc_hd__buf_1
 Xbt2 t2 0 0 vdd_tb vdd_tb trim2 sky130_fd_sc_hd__buf_1
 Xbt1 t1 0 0 vdd_tb vdd_tb trim1 sky130_fd_sc_hd__buf_1
 Xbt0 t0 0 0 vdd_tb vdd_tb trim0 sky130_fd_sc_hd__buf_1
-
-* MACRO
-Xadc vdd_adc 0 vin vref ibias clk start pd trim4 trim3 trim2 trim1 trim0
-+ code8 code7 code6 code5 code4 code3 code2 code1 code0 done cmp_out caudal_sar
 
 * LOADS
 * Each output drives one gate of the host's logic.

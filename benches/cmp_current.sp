@@ -1,6 +1,4 @@
 comparator supply current over one conversion, gated and held on
-.include spice/sar_cmp.spice
-.include spice/sar_bias.spice
 .include spice/sar_core.spice
 .include spice/sar_delay.spice
 

@@ -1,6 +1,4 @@
 comparator input charge on X between windows, as transfer error against a linear capacitance
-.include spice/sar_cmp.spice
-.include spice/sar_bias.spice
 .include spice/sar_core.spice
 
 * SUPPLY AND BIAS

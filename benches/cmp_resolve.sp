@@ -1,6 +1,4 @@
 comparator decision at trip +-0.9 mV against the evaluation window, trim words -16, 0, +15
-.include spice/sar_cmp.spice
-.include spice/sar_bias.spice
 .include spice/sar_core.spice
 .include spice/sar_delay.spice
 
@@ -57,8 +55,8 @@ Xff clk dec 0 0 vdd_logic vdd_logic flop_q sky130_fd_sc_hd__dfxtp_1
 * reltol = 1e-4 and a 0.1 fF shunt on every node, as in the whole-ADC decks; every transient
 * runs at a 1 ns step limit (doc/failures/cmp-sr-latch-numerical-flip.md).
 .options klu method=gear trtol=1 reltol=1e-4 cshunt=1e-16
-.save v(vdd_cmp) v(inn) v(dec) v(clk) v(flop_q) v(rst_n) v(gate_n) v(latch_enable) v(xcore.xcmp.latch_p) v(xcore.xcmp.latch_n)
-+ v(xcore.xcmp.out_p) v(xcore.xcmp.out_n)
+.save v(vdd_cmp) v(inn) v(dec) v(clk) v(flop_q) v(rst_n) v(gate_n) v(latch_enable) v(xcore.xcmp_latch_p) v(xcore.xcmp_latch_n)
++ v(xcore.xcmp_out_p) v(xcore.xcmp_out_n)
 
 .control
 op
@@ -155,11 +153,11 @@ while iw < 3
         meas tran tle when v(latch_enable)=$&half fall=1 td=$&trst
         meas tran dec_end find v(dec) at=$&tle
         if pol > 0
-          meas tran node_min min v(xcore.xcmp.latch_p) from=$&trst to=$&tle
-          meas tran out_max max v(xcore.xcmp.out_p) from=$&trst to=$&tle
+          meas tran node_min min v(xcore.xcmp_latch_p) from=$&trst to=$&tle
+          meas tran out_max max v(xcore.xcmp_out_p) from=$&trst to=$&tle
         else
-          meas tran node_min min v(xcore.xcmp.latch_n) from=$&trst to=$&tle
-          meas tran out_max max v(xcore.xcmp.out_n) from=$&trst to=$&tle
+          meas tran node_min min v(xcore.xcmp_latch_n) from=$&trst to=$&tle
+          meas tran out_max max v(xcore.xcmp_out_n) from=$&trst to=$&tle
         end
         let right = (pol gt 0)*(dec_end gt high) + (pol lt 0)*(dec_end lt low)
         if right < 1
@@ -175,11 +173,11 @@ while iw < 3
               echo "output not settled, word $&word"
             else
               if pol > 0
-                meas tran tnode when v(xcore.xcmp.latch_p)=$&half fall=1 td=$&trst
-                meas tran tout when v(xcore.xcmp.out_p)=$&high rise=1 td=$&trst
+                meas tran tnode when v(xcore.xcmp_latch_p)=$&half fall=1 td=$&trst
+                meas tran tout when v(xcore.xcmp_out_p)=$&high rise=1 td=$&trst
               else
-                meas tran tnode when v(xcore.xcmp.latch_n)=$&half fall=1 td=$&trst
-                meas tran tout when v(xcore.xcmp.out_n)=$&high rise=1 td=$&trst
+                meas tran tnode when v(xcore.xcmp_latch_n)=$&half fall=1 td=$&trst
+                meas tran tout when v(xcore.xcmp_out_n)=$&high rise=1 td=$&trst
               end
               let tdec = tnode
               if tout > tnode
@@ -207,8 +205,8 @@ while iw < 3
               if first > 0
                 * both latch nodes at vdd at the end of precharge
                 let tpe = trst - 2e-9
-                meas tran la_pre find v(xcore.xcmp.latch_p) at=$&tpe
-                meas tran lb_pre find v(xcore.xcmp.latch_n) at=$&tpe
+                meas tran la_pre find v(xcore.xcmp_latch_p) at=$&tpe
+                meas tran lb_pre find v(xcore.xcmp_latch_n) at=$&tpe
                 echo "latch_p_precharge_v = $&la_pre"
                 echo "latch_n_precharge_v = $&lb_pre"
                 echo "eval_window_ns = $&eval_ns"

@@ -1,11 +1,9 @@
 caudal_sar convert: one DC conversion at the row's code, X starting at the far end
 .include spice/sar_switch.spice
 .include spice/sar_dac.spice
-.include spice/sar_cmp.spice
-.include spice/sar_bias.spice
+.include spice/sar_core.spice
 .include spice/sar_delay.spice
-.include build/sar_logic.spice
-.include spice/caudal_sar.spice
+.include benches/adc_cosim.cir
 
 * INPUT
 * Mid-bin of the code from code = floor((vin - vref + VDD/4)*1024/VDD) at this VDD.
@@ -14,6 +12,19 @@ caudal_sar convert: one DC conversion at the row's code, X starting at the far e
 .param start_level={vdd}
 .include benches/trim_word.cir
 .include benches/adc_fixture.cir
+.include benches/reference_codes.cir
+
+* SIMULATOR
+* Step limit 2 ns, as in the reference runs (make reference). At 10 ns and 50 ns single steps
+* across le's fall flipped the comparator's NAND2 output latch (doc/failures/cmp-output-latch-long-step.md).
+.param tmax=2n
+.options klu
+
+* MACRO
+* The controller runs in Icarus (benches/adc_cosim.cir): kit flip-flops at transistor level
+* lose their state in long steps (doc/failures/logic-flops-transistor-level.md).
+Xadc vdd_adc 0 vin vref ibias clk start pd trim4 trim3 trim2 trim1 trim0
++ code8 code7 code6 code5 code4 code3 code2 code1 code0 done cmp_out caudal_sar_cosim
 
 * The last sample of another channel left X at the far end of the range.
 .param x_far={(code < 256)*vdd/2}

@@ -1,6 +1,4 @@
 drawn core: comparator input-referred noise, .noise estimate over the integration bandwidth
-.include spice/sar_cmp.spice
-.include spice/sar_bias.spice
 .include spice/sar_core.spice
 .include spice/sar_delay.spice
 

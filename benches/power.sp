@@ -1,8 +1,7 @@
 caudal_sar power: start held high, one settling conversion and one measured, 12.5 kS/s
 .include spice/sar_switch.spice
 .include spice/sar_dac.spice
-.include spice/sar_cmp.spice
-.include spice/sar_bias.spice
+.include spice/sar_core.spice
 .include spice/sar_delay.spice
 .include build/sar_logic.spice
 .include spice/caudal_sar.spice
@@ -15,8 +14,22 @@ caudal_sar power: start held high, one settling conversion and one measured, 12.
 .include benches/trim_word.cir
 .include benches/adc_fixture.cir
 
-.save v(done) i(vdd_adc) i(vibias)
+* SIMULATOR
+* The kit's flip-flops and latches have almost no capacitance on their internal nodes, and in
+* a long step across another block's fast edge they can flip. reltol 1e-4 and a 0.1 fF shunt
+* on every node (cshunt) keep them; the shunt is far below any real node's capacitance.
+.options reltol=1e-4 klu cshunt=1e-16
+
+* MACRO
+* The controller as kit cells at transistor level, so that its energy is counted.
+Xadc vdd_adc 0 vin vref ibias clk start pd trim4 trim3 trim2 trim1 trim0
++ code8 code7 code6 code5 code4 code3 code2 code1 code0 done cmp_out caudal_sar
+
+.save v(done) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
+.save i(vdd_adc) i(vibias)
 .csparam vdd_c={vdd}
+.csparam vin_c={vin}
+.csparam vref_c={vref}
 
 .control
 tran 5n 157u 0 50n
@@ -26,8 +39,38 @@ meas tran t_done2 when v(done)=half rise=2
 let period_us = (t_done2 - t_done1)*1e6
 echo "period_us = $&period_us"
 
-* Supply current into the macro plus the bias pin current, both from vdd. The figure is
-* withheld unless conversions come exactly 80 us apart, so a wrong period fails the row.
+* CODES
+* Both conversions are read 1 us after done rises; a lost flip-flop state shows here.
+let want = floor((vin_c - vref_c + vdd_c/4)*1024/vdd_c)
+let right = 0
+let n = 1
+while n le 2
+  if n = 1
+    let t_read = t_done1 + 1u
+  else
+    let t_read = t_done2 + 1u
+  end
+  meas tran b8 find v(code8) at=t_read
+  meas tran b7 find v(code7) at=t_read
+  meas tran b6 find v(code6) at=t_read
+  meas tran b5 find v(code5) at=t_read
+  meas tran b4 find v(code4) at=t_read
+  meas tran b3 find v(code3) at=t_read
+  meas tran b2 find v(code2) at=t_read
+  meas tran b1 find v(code1) at=t_read
+  meas tran b0 find v(code0) at=t_read
+  let got = 256*(b8 gt half) + 128*(b7 gt half) + 64*(b6 gt half) + 32*(b5 gt half) + 16*(b4 gt half) + 8*(b3 gt half) + 4*(b2 gt half) + 2*(b1 gt half) + (b0 gt half)
+  echo "code_read_$&n = $&got"
+  if got = want
+    let right = right + 1
+  end
+  let n = n + 1
+end
+echo "code_expected = $&want"
+
+* Supply current into the macro plus the bias pin current, both from vdd, over the second
+* conversion. The figure is withheld unless both codes are right and the conversions come
+* exactly 80 us apart, so a lost state or a wrong period fails the row.
 meas tran q_vdd integ i(vdd_adc) from=t_done1 to=t_done2
 meas tran q_bias integ i(vibias) from=t_done1 to=t_done2
 let avg_uw = vdd_c*(-q_vdd + q_bias)/(t_done2 - t_done1)*1e6
@@ -35,10 +78,10 @@ let vdd_uw = -vdd_c*q_vdd/(t_done2 - t_done1)*1e6
 let bias_uw = vdd_c*q_bias/(t_done2 - t_done1)*1e6
 echo "vdd_uw = $&vdd_uw"
 echo "bias_uw = $&bias_uw"
-if abs(period_us - 80) < 0.01
+if (abs(period_us - 80) < 0.01) and (right = 2)
   echo "avg_uw = $&avg_uw"
 else
-  echo "power: conversions are not 80 us apart"
+  echo "power: a code is wrong or the conversions are not 80 us apart"
 end
 .endc
 .end

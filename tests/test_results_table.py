@@ -49,3 +49,31 @@ def test_unfinished_run_fails(tmp_path):
 def test_missing_folder_fails(tmp_path):
     with pytest.raises(OSError):
         results_table.run_times(tmp_path / "spec")
+
+
+def make_report(folder, verdict, table="| Row | Limit |\n|---|---|\n| a | at most 1 |"):
+    (folder / "spec").mkdir(parents=True)
+    (folder / "spec" / "table.md").write_text(table)
+    (folder / "report.json").write_text('{"verdict": "%s"}' % verdict if verdict else "{}")
+
+
+def test_section_holds_both_tables(tmp_path):
+    make_report(tmp_path / "models", "OPEN")
+    make_report(tmp_path / "core", "PASS", "| Row | Limit |\n|---|---|\n| core | at most 600 |")
+    text = results_table.section(tmp_path / "models", tmp_path / "core", "abc1234", "2026-12-25")
+    assert "commit abc1234, 2026-12-25: verdict SIGNOFF OPEN" in text
+    assert "SIGNOFF PASS" in text and "| core | at most 600 |" in text
+
+
+def test_missing_verdict_fails(tmp_path):
+    make_report(tmp_path / "models", "OPEN")
+    make_report(tmp_path / "core", None)
+    with pytest.raises(ValueError):
+        results_table.section(tmp_path / "models", tmp_path / "core", "abc1234", "2026-12-25")
+
+
+def test_garbled_table_fails(tmp_path):
+    make_report(tmp_path / "models", "OPEN", "no table")
+    make_report(tmp_path / "core", "PASS")
+    with pytest.raises(ValueError):
+        results_table.section(tmp_path / "models", tmp_path / "core", "abc1234", "2026-12-25")

@@ -9,18 +9,18 @@ BEGIN = "* TRIM DECODER"
 END = "* FIXED SHARE"
 
 # Element j: nominal capacitance (fF, 1.29 + 3.29 L) and the MOS capacitor's gate length (um,
-# w = 0.42). Refitted from all-32-word trim_sweep runs at typical (Gear, kit cells from their
-# extracted layouts): a step follows its element's gate length, so each length is scaled by
-# 2.38 mV over its step averaged over three sweeps, then elements 4, 27 and 30 one grid step
-# shorter (doc/failures/trim-step-refit.md). The share on integ_n follows a logistic curve in
-# u, so the middle elements are the largest.
+# w = 0.42). Refitted from all-32-word trim_sweep runs at typical on the drawn core's extracted
+# layout (Gear, kit cells from their extracted layouts): a step follows its element's gate
+# length, so each length is scaled by 2.40 mV over its step, the step drawn 40 % towards the
+# mean (doc/failures/trim-step-refit.md). The share on integ_n follows a logistic curve in u,
+# so the middle elements are the largest.
 ELEMENTS = [
-    (1.93, 0.195), (1.91, 0.19), (1.98, 0.21), (2.03, 0.225), (2.06, 0.235), (2.13, 0.255),
-    (2.14, 0.26), (2.24, 0.29), (2.23, 0.285), (2.31, 0.31), (2.26, 0.295), (2.32, 0.315),
-    (2.36, 0.325), (2.31, 0.31), (2.39, 0.335), (2.36, 0.325), (2.36, 0.325), (2.34, 0.32),
-    (2.34, 0.32), (2.34, 0.32), (2.31, 0.31), (2.26, 0.295), (2.23, 0.285), (2.23, 0.285),
-    (2.16, 0.265), (2.11, 0.25), (2.08, 0.24), (2.01, 0.22), (2.03, 0.225), (1.91, 0.19),
-    (1.83, 0.165),
+    (1.92, 0.19), (1.96, 0.205), (2.05, 0.23), (2.10, 0.245), (2.18, 0.27), (2.24, 0.29),
+    (2.19, 0.275), (2.36, 0.325), (2.31, 0.31), (2.39, 0.335), (2.34, 0.32), (2.41, 0.34),
+    (2.46, 0.355), (2.39, 0.335), (2.49, 0.365), (2.46, 0.355), (2.49, 0.365), (2.46, 0.355),
+    (2.44, 0.35), (2.43, 0.345), (2.39, 0.335), (2.34, 0.32), (2.33, 0.315), (2.31, 0.31),
+    (2.23, 0.285), (2.18, 0.27), (2.15, 0.26), (2.08, 0.24), (2.05, 0.23), (1.96, 0.205),
+    (1.87, 0.175),
 ]
 
 SUPPLY = "vss vss vdd vdd"

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Writes the README's results table from a finished `signoff run` of signoff/caudal_sar.toml."""
+"""Writes the README's results tables from finished `signoff run`s of the configurations in signoff/."""
 
 import argparse
 import json
@@ -59,21 +59,37 @@ def replace(text, begin, end, new):
     return text[:start] + new + text[stop:]
 
 
-def section(run_dir, commit, date):
-    report = json.loads((run_dir / "report.json").read_text())
+SOURCES = ("sar_core (the comparator with its trim array and the bias mirror) is simulated from "
+           "its extracted layout in every bench; the switch, the DAC, the window timer and the "
+           "logic from their schematics. signoff's status reads 'on the schematic' for a bench "
+           "in which any block is a schematic.")
+
+
+def results_table(run_dir):
     table = (run_dir / "spec" / "table.md").read_text().strip()
     if not table.startswith("| Row |"):
         raise ValueError(f"{run_dir / 'spec' / 'table.md'} is not a results table")
-    verdict = report.get("verdict")
+    verdict = json.loads((run_dir / "report.json").read_text()).get("verdict")
     if not verdict:
         raise ValueError(f"{run_dir / 'report.json'} has no verdict")
+    return verdict, table
+
+
+def section(run_dir, core_dir, commit, date):
+    verdict, table = results_table(run_dir)
+    core_verdict, core_table = results_table(core_dir)
     lines = [
         BEGIN,
         f"From `signoff run signoff/caudal_sar.toml` at commit {commit}, {date}: verdict "
-        f"SIGNOFF {verdict}. Every transistor figure is from the schematic; no block is drawn "
-        "yet. Rows that are not met stand in signoff/pending with their reasons.",
+        f"SIGNOFF {verdict}. {SOURCES} Rows that are not met stand in signoff/pending with "
+        "their reasons.",
         "",
         table,
+        "",
+        f"From `signoff run signoff/sar_core.toml` in the same run: verdict SIGNOFF "
+        f"{core_verdict}, with DRC, LVS and extraction of the drawn core.",
+        "",
+        core_table,
         END,
     ]
     return "\n".join(lines)
@@ -82,6 +98,7 @@ def section(run_dir, commit, date):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--run", type=Path, default=Path("build/signoff/caudal_sar"))
+    parser.add_argument("--core-run", type=Path, default=Path("build/signoff/sar_core"))
     parser.add_argument("--readme", type=Path, default=Path("README.md"))
     parser.add_argument("--commit", help="commit the run was made on (default: HEAD)")
     parser.add_argument("--date", required=True, help="date of the run, YYYY-MM-DD")
@@ -91,7 +108,7 @@ def main(argv=None):
                                            capture_output=True, text=True, check=True).stdout.strip()
     text = args.readme.read_text()
     try:
-        text = replace(text, BEGIN, END, section(args.run, commit, args.date))
+        text = replace(text, BEGIN, END, section(args.run, args.core_run, commit, args.date))
         text = replace(text, TIME_BEGIN, TIME_END, time_section(args.run, commit, args.date))
     except (OSError, ValueError, json.JSONDecodeError) as error:
         print(f"no results table: {error}")

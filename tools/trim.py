@@ -291,6 +291,8 @@ class NgspiceDevice(Device):
         self.max_step = max_step
         self.vdd = vdd
         self._condition = (vdd, temp)
+        # The drawn core's extracted netlist is flat: xcmp/set_n is the net xcmp_set_n.
+        self.latch = "xcore.xcmp_" if "xcmp_set_n" in deck_text else "xcore.xcmp."
         self.session = Session(deck_text, log_path)
         self.runs = 0
         self.early = 0
@@ -305,8 +307,9 @@ class NgspiceDevice(Device):
         """
         self.session.command("delete all")
         half, high, low = 0.5 * self.vdd, 0.9 * self.vdd, 0.1 * self.vdd
-        self.session.command(f"stop when v(xcore.xcmp.set_n) < {half} when v(dec) > {high}")
-        self.session.command(f"stop when v(xcore.xcmp.reset_n) < {half} when v(dec) < {low}")
+        latch = self.latch
+        self.session.command(f"stop when v({latch}set_n) < {half} when v(dec) > {high}")
+        self.session.command(f"stop when v({latch}reset_n) < {half} when v(dec) < {low}")
 
     def set_trim(self, word):
         for name, bit in zip(("vtrim4", "vtrim3", "vtrim2", "vtrim1", "vtrim0"), word_bits(word)):

@@ -1,0 +1,275 @@
+#!/usr/bin/env python3
+import argparse
+import hashlib
+import os
+import re
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CONFIG = "signoff/caudal_sar.toml"
+RECORD = "doc/reference_codes.md"
+PARAMS = "benches/reference_codes.cir"
+OUT = "build/reference"
+
+CORNERS = {"typical": 1.8, "slow": 1.62, "fast": 1.98}
+CODES = [32, 64, 127, 128, 255, 256, 341, 384, 480]
+CONVERT_CODES = [32, 64, 127, 128, 255, 256, 384, 480]
+STEP_LIMIT = 2e-9
+
+# Files whose change can move a code; their digest goes into the record.
+INPUTS = ["spice/*.spice", "rtl/*.sv", "benches/function.sp", "benches/convert.sp",
+          "benches/function_kit.sp", "benches/adc_*.cir", "benches/trim_word.cir",
+          "build/sar_ctrl.json", "signoff/caudal_sar.toml", "signoff/caudal_sar.limits.toml",
+          "layout/sar_core.tcl"]
+
+# The kit-cell conversion is not a CI bench: a configuration of its own adds it.
+KIT_CONFIG = """include = "signoff/caudal_sar.toml"
+
+[[bench]]
+name = "function_kit"
+deck = "benches/function_kit.sp"
+
+[[spec]]
+name = "function_kit"
+about = "Reference conversion of code 341 with the controller as kit cells at transistor level"
+figure = "function_kit.code_err_lsb"
+corners = ["typical"]
+reason = "one kit-cell conversion beside the d_cosim reference"
+stretch = true
+"""
+
+FIGURE = re.compile(r"^(code_read|code_expected|wrong_decisions|tmax_ns) = ([-+0-9.eE]+)\s*$",
+                    re.M)
+
+
+def fail(message):
+    sys.exit(f"reference: {message}")
+
+
+def input_files(root):
+    files = set()
+    for pattern in INPUTS:
+        found = sorted(root.glob(pattern))
+        if not found:
+            fail(f"no file matches {pattern}")
+        files.update(found)
+    return sorted(files)
+
+
+def digest(root):
+    h = hashlib.sha256()
+    for path in input_files(root):
+        h.update(str(path.relative_to(root)).encode() + b"\0")
+        h.update(path.read_bytes() + b"\0")
+    return h.hexdigest()[:16]
+
+
+def commit(root):
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root,
+                          capture_output=True, text=True, check=True).stdout.strip()
+    paths = [str(p.relative_to(root)) for p in input_files(root)]
+    status = subprocess.run(["git", "status", "--porcelain", "--"] + paths, cwd=root,
+                            capture_output=True, text=True, check=True).stdout
+    changed = sorted({line[3:].split(" -> ")[-1] for line in status.splitlines() if line.strip()})
+    return head, changed
+
+
+def parse_run(folder, complete=True):
+    """Figures and the run's code and supply from one signoff run folder. A run that did not
+    convert fails, unless complete is False: then read is None and note says what is missing."""
+    log = folder / "run.log"
+    deck = folder / "run.sp"
+    if not log.is_file() or not deck.is_file():
+        fail(f"{folder}: no run.log or run.sp")
+    text = log.read_text()
+    figures = {name: float(value) for name, value in FIGURE.findall(text)}
+    params = dict(re.findall(r"^\.param (code|vdd)=([-+0-9.eE]+)\s*$", deck.read_text(), re.M))
+    for name in ("code", "vdd"):
+        if name not in params:
+            fail(f"{deck}: no .param {name}")
+    if "tmax_ns" not in figures:
+        fail(f"{log}: tmax_ns not printed")
+    if figures["tmax_ns"] > STEP_LIMIT * 1e9 * 1.0001:
+        fail(f"{log}: step limit {figures['tmax_ns']} ns, above {STEP_LIMIT * 1e9:g} ns")
+    run = {"code": int(round(float(params["code"]))), "vdd": float(params["vdd"]),
+           "read": None, "wrong": None, "note": ""}
+    missing = [name for name in ("code_read", "wrong_decisions") if name not in figures]
+    if missing and complete:
+        fail(f"{log}: {missing[0]} not printed (the conversion did not complete)")
+    if missing:
+        windows = re.search(r"le fell (\d+) times", text)
+        run["note"] = ("done never rose" if "code_read" in missing else "") + \
+            (f", le fell {windows.group(1)} times" if windows else "")
+        return run
+    run["read"] = int(round(figures["code_read"]))
+    run["wrong"] = int(round(figures["wrong_decisions"]))
+    return run
+
+
+def corner_of(vdd):
+    for name, value in CORNERS.items():
+        if abs(vdd - value) < 1e-3:
+            return name
+    fail(f"no corner at {vdd} V")
+
+
+def collect(out):
+    """Codes of every run below out: {(bench, corner, code): run}."""
+    runs = {}
+    for log in sorted(Path(out).glob("*/spec/*/*/run.log")):
+        bench = log.parent.parent.name
+        run = parse_run(log.parent, complete=bench != "function_kit")
+        key = (bench, corner_of(run["vdd"]), run["code"])
+        if key in runs:
+            fail(f"two runs of {key}")
+        runs[key] = run
+    missing = [(bench, corner, code) for corner in CORNERS
+               for bench, codes in (("convert", CONVERT_CODES), ("function", [341]))
+               for code in codes if (bench, corner, code) not in runs]
+    if ("function_kit", "typical", 341) not in runs:
+        missing.append(("function_kit", "typical", 341))
+    if missing:
+        fail(f"no run for {missing}")
+    return runs
+
+
+def reference_table(runs):
+    """The recorded code of each (corner, code): convert's runs, and function's for 341."""
+    table = {}
+    for (bench, corner, code), run in runs.items():
+        if bench in ("convert", "function"):
+            table[(corner, code)] = run["read"]
+    return table
+
+
+def params_text(table, head, stamp):
+    """ref_code as one expression of the supply (which names the corner) and the code."""
+    by_corner = []
+    for corner, vdd in CORNERS.items():
+        choices = " : ".join(f"code == {code} ? {table[(corner, code)]}"
+                             for code in CODES if (corner, code) in table)
+        by_corner.append(f"abs(vdd - {vdd}) < 1m ? ({choices} : -1)")
+    expression = "\n+ : ".join(by_corner) + "\n+ : -1"
+    return (f"* Generated by tools/reference.py (make reference) from the reference runs of {head},\n"
+            f"* inputs {stamp}; do not edit. doc/reference_codes.md is the record.\n"
+            "* The supply names the corner; -1 where nothing is recorded, which fails the row.\n"
+            f".param ref_code={{{expression}}}\n")
+
+
+def record_text(runs, table, head, changed, stamp, cpu_min):
+    lines = ["# Reference conversions", "",
+             "Generated by tools/reference.py (`make reference`) from the logs of its `signoff sim`",
+             "runs; do not edit. benches/reference_codes.cir, written with it, gives the convert and",
+             "function decks their `reference_diff`.", "",
+             f"- Commit: {head}" + (f", with uncommitted changes in {', '.join(changed)}"
+                                     if changed else ", no uncommitted changes in the inputs"),
+             f"- Inputs digest: {stamp} (tools/reference.py check compares it)",
+             f"- Step limit: {STEP_LIMIT * 1e9:g} ns; the netlists exactly as signoff simulates them"
+             " (block schematics; kit cells as each run's cells.spice gives them)",
+             f"- Run time: {cpu_min:.0f} CPU-minutes (signoff sim and its ngspice runs)",
+             "", "Codes read, controller in Icarus through d_cosim (wrong decisions in brackets):", "",
+             "| code | " + " | ".join(CORNERS) + " |",
+             "|---:|" + "---:|" * len(CORNERS)]
+    for code in CODES:
+        cells = []
+        for corner in CORNERS:
+            bench = "function" if code == 341 else "convert"
+            run = runs[(bench, corner, code)]
+            cells.append(f"{run['read']} ({run['wrong']})")
+        lines.append(f"| {code} | " + " | ".join(cells) + " |")
+    kit = runs[("function_kit", "typical", 341)]
+    cosim = table[("typical", 341)]
+    if kit["read"] is None:
+        result = f"no conversion ({kit['note']}), against the d_cosim run's {cosim}"
+    else:
+        verdict = "equal to" if kit["read"] == cosim else "different from"
+        result = f"{kit['read']} ({kit['wrong']}), {verdict} the d_cosim run's {cosim}"
+    lines += ["", "Controller as kit cells at transistor level (benches/function_kit.sp), typical,",
+              f"code 341, same step limit: {result}.", ""]
+    return "\n".join(lines)
+
+
+PARTS = list(CORNERS) + ["kit"]
+
+
+def simulate(root, out, jobs, part):
+    """One corner's function and convert runs, or the kit-cell run; its CPU time is kept beside
+    the logs for the record."""
+    out = root / out
+    out.mkdir(parents=True, exist_ok=True)
+    signoff = os.environ.get("SIGNOFF", "signoff")
+    at = ["--at", f"tmax={STEP_LIMIT:g}"]
+    if part == "kit":
+        kit_config = out / "reference.toml"
+        kit_config.write_text(KIT_CONFIG)
+        command = [signoff, "sim", str(kit_config.relative_to(root)), "function_kit",
+                   "--corner", "typical", "-j", "1", "--out", str(out / part)] + at
+    else:
+        command = [signoff, "sim", CONFIG, "function", "convert", "--corner", part,
+                   "-j", str(jobs), "--out", str(out / part)] + at
+    print(" ".join(command), flush=True)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    result = subprocess.run(command, cwd=root)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    if result.returncode not in (0, 1):
+        fail(f"{' '.join(command)} exited {result.returncode}")
+    cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+    (out / f"{part}.cpu_s").write_text(f"{cpu:.1f}\n")
+
+
+def run_time(root, out):
+    """CPU minutes of the parts' runs, from the files simulate leaves."""
+    total = 0.0
+    for part in PARTS:
+        path = root / out / f"{part}.cpu_s"
+        if not path.is_file():
+            fail(f"no run time for {part} ({path})")
+        total += float(path.read_text())
+    return total / 60
+
+
+def write(root, out):
+    runs = collect(root / out)
+    table = reference_table(runs)
+    stamp = digest(root)
+    head, changed = commit(root)
+    cpu_min = run_time(root, out)
+    (root / PARAMS).write_text(params_text(table, head, stamp))
+    (root / RECORD).write_text(record_text(runs, table, head, changed, stamp, cpu_min))
+    print((root / RECORD).read_text())
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Reference conversions at a short step limit")
+    parser.add_argument("action", choices=["run", "write", "check"],
+                        help="run: simulate and write; write: from existing logs; "
+                             "check: the record's inputs digest against the tree")
+    parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--out", default=OUT)
+    parser.add_argument("--only", nargs="+", choices=PARTS,
+                        help="run these parts and write nothing (write collects them)")
+    args = parser.parse_args()
+
+    if args.action == "check":
+        text = (ROOT / PARAMS).read_text()
+        found = re.search(r"inputs ([0-9a-f]{16})", text)
+        if not found:
+            fail(f"{PARAMS} has no inputs digest: run make reference")
+        if found.group(1) != digest(ROOT):
+            fail(f"{PARAMS} was written from other inputs: run make reference")
+        print("reference: record matches the inputs")
+        return
+
+    if args.action == "run":
+        for part in args.only or PARTS:
+            simulate(ROOT, args.out, args.jobs, part)
+        if args.only:
+            return
+    write(ROOT, args.out)
+
+
+if __name__ == "__main__":
+    main()

@@ -25,3 +25,10 @@ to 1 about 90 ns after le fell, inside one 26 ns step, at typical code 32 (it re
 the slow corner showed several such codes. A 0.1 fF shunt from every node to ground (ngspice
 `cshunt=1e-16`) gives the keeper nodes a little capacitance; with it the same run kept dec at
 0 and the gross code errors were gone. The whole-ADC decks run with both.
+
+Later, with the kit cells from their extracted layouts, the same settings lost states again
+(design review D2). Fix: `function` and `convert` run the controller as its synthesised netlist
+in Icarus through d_cosim (benches/adc_cosim.cir), its outputs driving the blocks through kit
+buffers. `power` and `pd_current` keep the kit-cell controller with reltol 1e-4 and the shunt,
+and `power` withholds avg_uw unless both conversions read the right code 80 us apart; at
+typical both read 255, 80.000 us apart (schematic blocks, extracted kit cells).
