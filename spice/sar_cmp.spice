@@ -148,132 +148,133 @@ Xsel31 sel31_n vss vss vdd vdd sel31 sky130_fd_sc_hd__inv_1
 * in weak inversion the offset is (Id/gm) ln(C_p/C_n); for equal steps the share on
 * integ_n follows a logistic curve in u, and the middle elements are the largest.
 * Minimum pmos switches pass the nodes' whole 1.05 V to vdd integration swing.
-* element 1, 1.93 fF
+* element 1, 1.83 fF
 XSp1 integ_p sel1 elem1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSn1 integ_n sel1_n elem1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XCe1 vss elem1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.195 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* element 2, 1.91 fF
+XCe1 vss elem1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.165 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* element 2, 1.96 fF
 XSp2 integ_p sel2 elem2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSn2 integ_n sel2_n elem2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XCe2 vss elem2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.19 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* element 3, 1.98 fF
+XCe2 vss elem2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.205 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* element 3, 2.05 fF
 XSp3 integ_p sel3 elem3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSn3 integ_n sel3_n elem3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XCe3 vss elem3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.21 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* element 4, 2.03 fF
+XCe3 vss elem3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.23 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* element 4, 2.10 fF
 XSp4 integ_p sel4 elem4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSn4 integ_n sel4_n elem4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XCe4 vss elem4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.225 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* element 5, 2.06 fF
+XCe4 vss elem4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.245 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* element 5, 2.18 fF
 XSp5 integ_p sel5 elem5 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSn5 integ_n sel5_n elem5 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XCe5 vss elem5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.235 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* element 6, 2.13 fF
+XCe5 vss elem5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.27 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* element 6, 2.24 fF
 XSp6 integ_p sel6 elem6 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSn6 integ_n sel6_n elem6 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XCe6 vss elem6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.255 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* element 7, 2.14 fF
+XCe6 vss elem6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.29 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* element 7, 2.24 fF
 XSp7 integ_p sel7 elem7 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSn7 integ_n sel7_n elem7 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XCe7 vss elem7 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.26 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* element 8, 2.24 fF
+XCe7 vss elem7 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.29 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* element 8, 2.33 fF
 XSp8 integ_p sel8 elem8 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSn8 integ_n sel8_n elem8 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XCe8 vss elem8 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.29 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* element 9, 2.23 fF
+XCe8 vss elem8 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.315 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* element 9, 2.31 fF
 XSp9 integ_p sel9 elem9 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSn9 integ_n sel9_n elem9 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XCe9 vss elem9 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.285 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* element 10, 2.31 fF
+XCe9 vss elem9 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.31 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* element 10, 2.39 fF
 XSp10 integ_p sel10 elem10 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSn10 integ_n sel10_n elem10 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XCe10 vss elem10 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.31 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* element 11, 2.26 fF
+XCe10 vss elem10 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.335 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* element 11, 2.39 fF
 XSp11 integ_p sel11 elem11 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSn11 integ_n sel11_n elem11 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XCe11 vss elem11 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.295 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* element 12, 2.32 fF
+XCe11 vss elem11 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.335 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* element 12, 2.41 fF
 XSp12 integ_p sel12 elem12 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSn12 integ_n sel12_n elem12 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XCe12 vss elem12 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.315 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* element 13, 2.36 fF
+XCe12 vss elem12 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.34 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* element 13, 2.46 fF
 XSp13 integ_p sel13 elem13 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSn13 integ_n sel13_n elem13 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XCe13 vss elem13 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.325 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* element 14, 2.31 fF
+XCe13 vss elem13 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.355 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* element 14, 2.47 fF
 XSp14 integ_p sel14 elem14 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSn14 integ_n sel14_n elem14 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XCe14 vss elem14 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.31 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* element 15, 2.39 fF
+XCe14 vss elem14 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.36 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* element 15, 2.54 fF
 XSp15 integ_p sel15 elem15 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSn15 integ_n sel15_n elem15 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XCe15 vss elem15 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.335 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* element 16, 2.36 fF
+XCe15 vss elem15 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.38 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* element 16, 2.52 fF
 XSp16 integ_p sel16 elem16 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSn16 integ_n sel16_n elem16 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XCe16 vss elem16 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.325 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* element 17, 2.36 fF
+XCe16 vss elem16 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.375 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* element 17, 2.49 fF
 XSp17 integ_p sel17 elem17 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSn17 integ_n sel17_n elem17 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XCe17 vss elem17 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.325 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* element 18, 2.34 fF
+XCe17 vss elem17 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.365 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* element 18, 2.56 fF
 XSp18 integ_p sel18 elem18 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSn18 integ_n sel18_n elem18 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XCe18 vss elem18 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.32 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* element 19, 2.34 fF
+XCe18 vss elem18 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.385 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* element 19, 2.54 fF
 XSp19 integ_p sel19 elem19 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSn19 integ_n sel19_n elem19 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XCe19 vss elem19 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.32 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* element 20, 2.34 fF
+XCe19 vss elem19 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.38 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* element 20, 2.43 fF
 XSp20 integ_p sel20 elem20 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSn20 integ_n sel20_n elem20 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XCe20 vss elem20 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.32 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* element 21, 2.31 fF
+XCe20 vss elem20 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.345 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* element 21, 2.39 fF
 XSp21 integ_p sel21 elem21 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSn21 integ_n sel21_n elem21 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XCe21 vss elem21 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.31 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* element 22, 2.26 fF
+XCe21 vss elem21 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.335 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* element 22, 2.39 fF
 XSp22 integ_p sel22 elem22 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSn22 integ_n sel22_n elem22 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XCe22 vss elem22 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.295 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* element 23, 2.23 fF
+XCe22 vss elem22 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.335 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* element 23, 2.33 fF
 XSp23 integ_p sel23 elem23 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSn23 integ_n sel23_n elem23 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XCe23 vss elem23 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.285 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* element 24, 2.23 fF
+XCe23 vss elem23 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.315 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* element 24, 2.31 fF
 XSp24 integ_p sel24 elem24 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSn24 integ_n sel24_n elem24 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XCe24 vss elem24 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.285 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* element 25, 2.16 fF
+XCe24 vss elem24 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.31 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* element 25, 2.23 fF
 XSp25 integ_p sel25 elem25 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSn25 integ_n sel25_n elem25 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XCe25 vss elem25 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.265 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* element 26, 2.11 fF
+XCe25 vss elem25 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.285 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* element 26, 2.18 fF
 XSp26 integ_p sel26 elem26 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSn26 integ_n sel26_n elem26 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XCe26 vss elem26 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* element 27, 2.08 fF
+XCe26 vss elem26 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.27 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* element 27, 2.11 fF
 XSp27 integ_p sel27 elem27 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSn27 integ_n sel27_n elem27 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XCe27 vss elem27 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.24 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* element 28, 2.01 fF
+XCe27 vss elem27 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* element 28, 2.08 fF
 XSp28 integ_p sel28 elem28 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSn28 integ_n sel28_n elem28 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XCe28 vss elem28 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.22 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* element 29, 2.03 fF
+XCe28 vss elem28 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.24 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* element 29, 2.05 fF
 XSp29 integ_p sel29 elem29 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSn29 integ_n sel29_n elem29 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XCe29 vss elem29 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.225 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* element 30, 1.91 fF
+XCe29 vss elem29 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.23 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* element 30, 1.87 fF
 XSp30 integ_p sel30 elem30 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSn30 integ_n sel30_n elem30 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XCe30 vss elem30 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.19 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* element 31, 1.83 fF
+XCe30 vss elem30 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.175 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* element 31, 1.87 fF
 XSp31 integ_p sel31 elem31 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSn31 integ_n sel31_n elem31 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XCe31 vss elem31 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.165 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XCe31 vss elem31 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.175 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * FIXED SHARE
-* 11.9 fF a side with the nodes' own 27 fF sets the ratio at the end words
-XCf1 vss integ_p vss vss sky130_fd_pr__nfet_01v8 w=1 l=1.495 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XCf2 vss integ_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=1.495 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 4.8 fF a side sets the ratio at the end words with the nodes' own 27 fF and about 45 fF
+* of the drawn core's wiring
+XCf1 vss integ_p vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.6 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCf2 vss integ_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.6 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends

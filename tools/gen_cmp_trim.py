@@ -12,14 +12,15 @@ END = "* FIXED SHARE"
 # w = 0.42). Refitted from all-32-word trim_sweep runs at typical on the drawn core's extracted
 # layout (Gear, kit cells from their extracted layouts): a step follows its element's gate
 # length, so each length is scaled by 2.40 mV over its step, the step drawn 40 % towards the
-# mean (doc/failures/trim-step-refit.md). The share on integ_n follows a logistic curve in u,
-# so the middle elements are the largest.
+# mean; after the fixed share was cut, lengths whose step stood more than 2 % from the mean
+# were scaled by the square of that ratio (doc/failures/trim-step-refit.md). The share on
+# integ_n follows a logistic curve in u, so the middle elements are the largest.
 ELEMENTS = [
-    (1.92, 0.19), (1.96, 0.205), (2.05, 0.23), (2.10, 0.245), (2.18, 0.27), (2.24, 0.29),
-    (2.19, 0.275), (2.36, 0.325), (2.31, 0.31), (2.39, 0.335), (2.34, 0.32), (2.41, 0.34),
-    (2.46, 0.355), (2.39, 0.335), (2.49, 0.365), (2.46, 0.355), (2.49, 0.365), (2.46, 0.355),
-    (2.44, 0.35), (2.43, 0.345), (2.39, 0.335), (2.34, 0.32), (2.33, 0.315), (2.31, 0.31),
-    (2.23, 0.285), (2.18, 0.27), (2.15, 0.26), (2.08, 0.24), (2.05, 0.23), (1.96, 0.205),
+    (1.83, 0.165), (1.96, 0.205), (2.05, 0.23), (2.10, 0.245), (2.18, 0.27), (2.24, 0.29),
+    (2.24, 0.29), (2.33, 0.315), (2.31, 0.31), (2.39, 0.335), (2.39, 0.335), (2.41, 0.34),
+    (2.46, 0.355), (2.47, 0.36), (2.54, 0.38), (2.52, 0.375), (2.49, 0.365), (2.56, 0.385),
+    (2.54, 0.38), (2.43, 0.345), (2.39, 0.335), (2.39, 0.335), (2.33, 0.315), (2.31, 0.31),
+    (2.23, 0.285), (2.18, 0.27), (2.11, 0.25), (2.08, 0.24), (2.05, 0.23), (1.87, 0.175),
     (1.87, 0.175),
 ]
 

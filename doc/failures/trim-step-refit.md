@@ -33,3 +33,21 @@ and trim_range 36.02 mV (at least 35), met on the schematic blocks with extracte
 The margin on the step, 0.014 mV, is smaller than the 20 ns scatter; a change in the
 comparator or its kit cells needs the sweep run again. The 0.005 um grid moves a step by
 about 0.05 mV, so the lengths cannot place every step closer to 2.38 mV.
+
+## On the drawn core
+
+With sar_core simulated from its extracted layout, the same sweep (`signoff sim
+signoff/caudal_sar.toml trim_sweep --corner typical`, sar_core extracted, other blocks from
+their schematics, 10 ns reads) read smaller steps: the integrating nodes carry about 45 fF of
+wiring, which dilutes the steered capacitance, and each element's own node about 1.5 fF of
+wiring that does not scale with its gate length.
+
+| attempt | change | largest step | smallest step | range (smaller side) |
+|---|---|---|---|---|
+| 5: sizes of attempt 4 | none | 2.374 | 2.04 | 33.17 (missed) |
+| 6: each length scaled by 2.40 mV over its step, drawn 40 % to the mean | refit | 2.374 | 2.07 | 33.69 (missed) |
+| 7: fixed share 11.9 to 4.8 fF a side (l 1.495 to 0.6), elements 1 and 29 one step shorter | refit | 2.618 (element 30) | 2.32 | 36.21 |
+| 8: lengths whose step stood over 2 % from the mean scaled by the square of the ratio | refit | STEP8 | LOW8 | RANGE8 |
+
+A uniform 9 % longer set of elements (attempt 6) moved the mean step by less than 1 %, because
+a longer element also adds to the node it dilutes; the fixed share sets the level instead.
