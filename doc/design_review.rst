@@ -1,18 +1,156 @@
-# Design review table
+Design review
+=============
 
-The plan was reviewed before the first circuit, by hand calculation only (R1 to R8), and a
-second reading of the plan added S1. Each line gives the failing case, how severe it is, what
-the design does about it, and the test or run that shows it. Figures are from the schematic and
-come from the signoff run that the README's results table names, unless a line says otherwise.
+We reviewed the plan before the first circuit existed (R1 to R8, by hand calculation only),
+and a second reading of the plan added S1. The first landed circuit was then reviewed with
+its failing conversions re-run and read edge by edge (D1 to D8). Each line below gives the
+failing case, its severity, the fix, and the test or run that covers it. Unless a line says
+otherwise, figures come from the signoff run that the README's results table names.
 
-| id | failing case | severity | fix | shown by | state |
-|---|---|---|---|---|---|
-| R1 | One-sided binary trim caps give 3.6 mV steps at 35 mV of range, and the load changes 2.4 times with the word | trim rows missed, decision time moves with the word | 31 graded elements, each steered between integ_p and integ_n (constant load), decoded from the word; sizes fitted from an all-32-word sweep (tools/gen_cmp_trim.py) | `trim_sweep` (trim_step, trim_range at typical; steps at slow and fast printed); `cmp_resolve` at words -16, 0, +15 | open: trim_range is met and cmp_resolve holds at all three words, but trim_step reads 3.83 mV at the -16 end of the Gear sweep and the elements need refitting (pending) |
-| R2 | A die with +40 mV offset pins the search at +15 and passes trim with about 5 mV left | bad dies shipped | trim fails (non-zero exit) when the residual exceeds 1 LSB or the search ends at -16 or +15 without a sign change | tests/test_trim.py: `test_beyond_positive_end_fails`, `test_beyond_negative_end_fails`, `test_residual_over_one_lsb_fails`, `test_offset_found` (both signs, just inside the range), `test_missing_reading_fails`, `test_garbled_reading_fails` | closed |
-| R3 | A die with 30 mV untrimmed offset, trimmed at 27 C, keeps about 4.3 mV at 70 C | trimmed offset over 1 LSB at hot | untrimmed sigma budgeted at 4 mV or less (input pair W·L = 24 um2); the drift goes in the datasheet | `trim` bench: offset_untrimmed_sigma and offset_trimmed_corners printed | open: the corner offsets after trim are far larger than this drift (offset_trimmed pending), and the datasheet line is not written yet |
-| R4 | Slow corner, code 480 sampled after code 32: the switch's PMOS is off and a long-L NMOS gives about 24 LSB of error | dc_codes missed at slow | NMOS W/L 67 and a low-Vt PMOS; Ron at most 10 kohm over the input range at slow (S1 tightens the plan's 50 kohm); `convert` starts every conversion with X at the far end | `switch` bench (switch_ron at slow, switch_leakage at fast); `convert` at slow and fast | switch closed; dc_codes open (pending): codes 32 and 480 convert within 2 LSB at slow after the shunt correction, but other conversions still take wrong decisions |
-| R5 | pd = 1 with the clock running: the registers keep toggling, and an opened mirror diode leaves the bias source with no DC path | pd current far over its figure, false operating point | kit clock gate at the clock root enabled by synchronised NOT pd; pd opens the ibias pin and clamps nbias; the bench's bias source is a PMOS mirror with real compliance; power counts the ibias pin | `pd_current` bench (clock running): 7.1 nA at typical in a `signoff sim` run, not run by signoff since it has no row (pending); `function` starts in pd and converts after release (met) | half closed |
-| R6 | PMOS reset devices on an active-high rst would be off in precharge and on in evaluation | every code 0 or 511 | the signal is rst_n, low in idle and precharge, high in evaluation, low again after le falls | `cmp_resolve` prints latch_p_precharge_v and latch_n_precharge_v (both at vdd); `function_typical` | closed on the schematic |
-| R7 | With start held high the counter restarts at cycle 15, giving 75 us a conversion | 7 % power error, wrong rate | 4-bit cycle counter that wraps at 16; start is examined only at the wrap | `power` bench asserts 80 us between done edges (period_us); the logic bench is not built yet | half closed: the logic bench is pending |
-| R8 | 24 whole-ADC conversions with kit-cell logic plus 60 trim samples overrun the CI budget | CI over 60 min | tstep and tmax set on every whole-ADC deck; trim and trim_sweep run on the front end in one ngspice session a sample; power over one settling and one measured conversion | CPU time per bench in the README | see the README |
-| S1 | At slow, a switch with 50 kohm at VDD/2 lags a 6.22 kHz full-scale tone by an input-dependent time, giving about -45 dB of distortion that a model sampling vin exactly would not show | SNDR over-stated by the model | Ron held to 10 kohm or less over 0.045 to 0.855 V at slow (project row switch_ron), leakage kept under its 150 pA row; the model must apply the switch's measured tau(vin) to its sampled input | `switch` bench (switch_ron, switch_leakage) | switch part closed; the model part is not built yet (pending) |
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 12 25 20 13
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Shown by
+     - State
+   * - R1
+     - One-sided binary trim capacitors give 3.6 mV steps at 35 mV of range, and the load
+       changes 2.4 times with the word
+     - trim rows missed, decision time moves with the word
+     - 31 graded elements, each steered between integ_p and integ_n (constant load), decoded
+       from the word; sizes fitted from an all-32-word sweep (tools/gen_cmp_trim.py)
+     - ``trim_sweep`` (trim_step, trim_range at typical; steps at slow and fast printed);
+       ``cmp_resolve`` at words -16, 0 and +15
+     - open: on the drawn core trim_range is met (36.1 mV) and cmp_resolve holds at the three words at every corner, but trim_step reads 2.52 mV against 2.5 (signoff/pending, ten recorded attempts in doc/failures/trim-step-refit.md)
+   * - R2
+     - A die with +40 mV offset pins the search at +15 and passes trim with about 5 mV left
+     - bad dies shipped
+     - trim fails (non-zero exit) when the residual exceeds 1 LSB or the search ends at -16
+       or +15 without a sign change
+     - tests/test_trim.py: planted offsets of either sign inside the range, plus and minus
+       (range + 5 mV), a residual over 1 LSB, a missing and a garbled reading
+     - closed
+   * - R3
+     - A die with 30 mV untrimmed offset, trimmed at 27 C, keeps about 4.3 mV at 70 C
+     - trimmed offset over 1 LSB when hot
+     - untrimmed sigma budgeted at 4 mV or less (input pair W·L = 24 um2); the drift is stated
+       in the datasheet
+     - ``trim`` bench: offset_untrimmed_sigma and offset_trimmed_corners printed
+     - measured: untrimmed sigma and the corner offsets are printed, and the drift of the dies trimmed at 27 C stays within 1 LSB at slow and fast; the datasheet line is not written yet (signoff/pending)
+   * - R4
+     - Slow corner, code 480 sampled after code 32: the switch's PMOS is off and a long-L
+       NMOS gives about 24 LSB of error
+     - dc_codes missed at slow
+     - NMOS W/L 67 and a low-Vt PMOS; Ron at most 10 kohm over the input range at slow;
+       ``convert`` starts every conversion with X at the far end
+     - ``switch`` (switch_ron at slow, switch_leakage at fast); ``convert`` at slow and fast
+     - closed: the switch rows are met, and dc_codes is met at all three corners with X starting at the far end
+   * - R5
+     - pd = 1 with the clock running: the registers keep toggling, and an opened mirror diode
+       leaves the bias source with no DC path
+     - pd current far over its figure, false operating point
+     - kit clock gate at the clock root enabled by synchronised NOT pd; pd opens the ibias pin
+       and clamps nbias; the bench's bias source is a PMOS mirror with real compliance; power
+       counts the ibias pin
+     - ``pd_current`` with the clock running (project row pd_current at typical, fast
+       printed); ``function`` starts in pd and converts after release
+     - closed on the transistors (pd_current row met at typical, fast printed); the datasheet line is pending
+   * - R6
+     - PMOS reset devices on an active-high rst would be off in precharge and on in evaluation
+     - every code 0 or 511
+     - the signal is rst_n, low in idle and precharge, high in evaluation, low again after le
+       falls
+     - ``cmp_resolve`` prints latch_p_precharge_v and latch_n_precharge_v (both at vdd);
+       function_typical
+     - closed on the drawn core
+   * - R7
+     - With start held high the counter restarts at cycle 15, giving 75 us a conversion
+     - 7 % power error, wrong rate
+     - 4-bit cycle counter that wraps at 16; start is examined only at the wrap
+     - ``power`` withholds its figure unless conversions are exactly 80 us apart; the logic's
+       own bench is not built yet
+     - half closed: the power bench's period check holds; the logic's own bench is pending
+   * - R8
+     - 24 whole-ADC conversions with kit-cell logic plus 60 trim samples overrun the CI budget
+     - CI over 60 minutes
+     - step limits set on every deck; trim and trim_sweep on the front end in one ngspice
+       session a sample; power over one settling and one measured conversion
+     - CPU time per bench in the README
+     - open: see D6
+   * - S1
+     - At slow, a switch with 50 kohm at VDD/2 lags a full-scale tone by an input-dependent
+       time, about -45 dB of distortion that a model sampling vin exactly would not show
+     - SNDR over-stated by the model
+     - Ron held to 10 kohm or less over 0.045 to 0.855 V at slow (project row switch_ron),
+       leakage under its 150 pA row; the model must apply the switch's measured tau(vin)
+     - ``switch`` (switch_ron, switch_leakage)
+     - switch part closed; the model is not built yet (signoff/pending, sndr)
+   * - D1
+     - Typical, code 64: the kit transparent latch behind the comparator jumps from 0 to 1
+       after le falls, 3 ns before the reset, and the code reads 257
+     - gross code errors, wrong trim reads
+     - an le-gated set/reset latch of kit NAND2 cells replaces the transparent latch and its
+       dummy (spice/sar_cmp.spice); each buffer drives one NAND2 input
+     - ``cmp_resolve`` holds its flop's 0 past the next clock edge with X 300 mV and 1 mV
+       below the trip point at words -16, 0 and +15, every corner (a failure sets the slack to
+       -9999); the D2 reference
+     - closed on the drawn core; the plain kit NAND2 cells of the schematic needed the comparator decks' numerical settings (doc/failures/cmp-sr-latch-numerical-flip.md)
+   * - D2
+     - The controller's kit flip-flops lose state in the whole-ADC transient (counter restarts,
+       clock gate opens a cycle early)
+     - conversions that do not finish, wrong codes
+     - ``function`` and ``convert`` run the synthesised controller in Icarus through d_cosim,
+       its outputs driving the analog blocks through kit-cell drivers; ``power`` and
+       ``pd_current`` keep the kit-cell logic and assert the code and the 80 us period
+     - ``convert`` and ``function`` equal to the reference record; the power bench's
+       assertions
+     - closed for function and convert; the kit-cell controller in power is now simulated from its cells' extracted layouts, and power withholds its figure on a wrong code or period
+   * - D3
+     - The trim search takes single reads and reads one end of each bracket, so one misread
+       passes a die on a word eight steps off
+     - trimmed offsets of many LSB reported as passes
+     - both ends of every bracket read; majority of three in the word search; the bracket
+       around vref must span 0.5 to 2 nominal steps, else one retry, then a failure
+     - tests/test_trim.py: a device that misreads one 0 as 1, a seeded noisy device at
+       150 uV rms, the bracket-gap check
+     - closed
+   * - D4
+     - The typical trimmed offset is the procedure's own residual, which D3 can fake; a die that
+       fails trim is printed as a trimmed offset
+     - the only limited offset row cannot see a wrong word
+     - the ``trim`` bench re-measures the chosen word with an independent two-sided bracket; a
+       failed trim prints trim_passed = 0 and a figure that fails the row
+     - ``trim`` (offset_trimmed at typical, 20 samples); tests/test_trim_bench.py
+     - closed
+   * - D5
+     - Code 341 read 343 between runs that differed only in solver settings; the whole-ADC decks
+       had no reference
+     - numerical uncertainty as large as the limits
+     - reference conversions at a 2 ns step limit (``make reference``), recorded; CI's codes
+       must equal them
+     - doc/reference_codes.md; project row reference_agree on ``function`` and ``convert``
+     - closed: doc/reference_codes.md records 27 conversions at a 2 ns step limit, all within 1 LSB of the transfer and with no wrong decision, and CI's rows reference_convert and reference_function hold every code to it. CI runs the same 2 ns limit, which the set/reset latch of plain kit NAND2 cells needs (doc/failures/cmp-output-latch-long-step.md)
+   * - D6
+     - The signoff run took 67 minutes on 8 cores; trim sweeps ran within 2 minutes of their
+       30-minute limit
+     - CI over its budget
+     - d_cosim controller; shorter front-end reads with no repeated operating points
+     - run-time table in the README, measured side by side against 58870f6
+     - open: a trim sweep runs at 0.35 of its time at 58870f6 and a trim sample at 0.49 to 0.56, but a conversion costs about as much as before (3.5 against 3.1 CPU-minutes) at the 2 ns limit; signoff/pending, conversion_time
+   * - D7
+     - Every kit cell was simulated from the kit's netlist, with no junction areas or wiring
+     - schematics not simulated as the specification requires
+     - a [[cell]] entry with parasitics = "c" for every kit cell used (tools/kit_cells.py checks
+       the list in ``make test``); the drawn core is simulated from its own extraction
+     - the run's cells.spice files
+     - half closed: every kit cell is listed, and the controller's and the drawn core's kit cells reach the runs extracted; sar_delay's four kit cells still come from the kit's plain netlist (signoff/pending, kit_cells_extracted)
+   * - D8
+     - The review table and failure notes lived under docs/ instead of doc/
+     - documents not where the specification puts them
+     - documents moved to doc/; this table is doc/design_review.rst
+     - this file
+     - closed

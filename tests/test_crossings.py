@@ -31,6 +31,9 @@ def test_garbled_line_fails():
 @pytest.mark.parametrize("name, value, verdict", [
     ("slack_ns", "-3", "missed"), ("slack_ns", "3", "met"),
     ("noise_uv", "601", "missed"), ("noise_uv", "599", "met"),
-    ("code_err_lsb", "2", "missed"), ("leak_pa", "nan?", "not read"), ("code_read", "5", "")])
+    ("code_err_lsb", "2", "missed"), ("leak_pa", "nan?", "not read"), ("code_read", "5", ""),
+    ("slack_ns", "-3..400", "missed"), ("slack_ns", "400..-3", "missed"),
+    ("slack_ns", "3..400", "met"), ("noise_uv", "650..100", "missed"),
+    ("noise_uv", "100..650", "missed"), ("noise_uv", "1..2..3", "not read")])
 def test_judge(name, value, verdict):
     assert crossings.judge(name, value) == verdict

@@ -46,10 +46,14 @@ def judge(name, value):
         return ""
     sense, bound = LIMITS[name]
     try:
-        number = float(value)
+        # A bench with several runs prints its least and greatest value as "a..b".
+        numbers = [float(part) for part in value.split("..")]
     except ValueError:
         return "not read"
-    met = number <= bound if sense == "max" else number >= bound
+    if len(numbers) > 2:
+        return "not read"
+    worst = max(numbers) if sense == "max" else min(numbers)
+    met = worst <= bound if sense == "max" else worst >= bound
     return "met" if met else "missed"
 
 
@@ -66,8 +70,9 @@ def record(results, corners, commit, date):
         "# Crossings",
         "",
         f"Written by tools/crossings.py from `make crossings` at commit {commit}, {date}.",
-        "Schematic figures (the blocks as listed in signoff/caudal_sar.toml at that commit),",
-        "no mismatch. Limits are the sign-off rows' where a row exists; elsewhere the figure is printed.",
+        "sar_core from its extracted layout, the other blocks from their schematics (as listed in",
+        "signoff/caudal_sar.toml at that commit), no mismatch. Limits are the sign-off rows' where a",
+        "row exists; elsewhere the figure is printed. A range a..b covers a bench's several runs.",
         "",
         "| crossing | process, supply, temperature, passives | bench | figures | state |",
         "|---|---|---|---|---|",
@@ -105,18 +110,27 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=4)
     parser.add_argument("--out", default="build/crossings")
     parser.add_argument("--record", default="doc/crossings.md")
+    parser.add_argument("--from-logs", action="store_true",
+                        help="write the record from the logs of an earlier run in --out")
+    parser.add_argument("--commit", help="commit of that earlier run (default: HEAD)")
     args = parser.parse_args(argv)
     corners = tomllib.loads(Path(CONFIG).read_text())["corner"]
     out_root = Path(args.out)
     out_root.mkdir(parents=True, exist_ok=True)
     jobs = [(bench, corner["name"]) for corner in corners for bench in BENCHES]
-    with ThreadPoolExecutor(args.jobs) as pool:
-        results = {(bench, corner): output for bench, corner, output in
-                   pool.map(lambda job: run(*job, out_root), jobs)}
-    for (bench, corner), output in results.items():
-        (out_root / f"{corner}.{bench}.log").write_text(output)
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True,
-                            text=True).stdout.strip() or "unknown"
+    if args.from_logs:
+        results = {}
+        for bench, corner in jobs:
+            log = out_root / f"{corner}.{bench}.log"
+            results[(bench, corner)] = log.read_text() if log.is_file() else ""
+    else:
+        with ThreadPoolExecutor(args.jobs) as pool:
+            results = {(bench, corner): output for bench, corner, output in
+                       pool.map(lambda job: run(*job, out_root), jobs)}
+        for (bench, corner), output in results.items():
+            (out_root / f"{corner}.{bench}.log").write_text(output)
+    commit = args.commit or subprocess.run(["git", "rev-parse", "--short", "HEAD"],
+                                           capture_output=True, text=True).stdout.strip() or "unknown"
     text, failures = record(results, corners, commit, datetime.date.today().isoformat())
     Path(args.record).write_text(text)
     print(text)

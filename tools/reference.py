@@ -168,7 +168,8 @@ def record_text(runs, table, head, changed, stamp, cpu_min):
                                      if changed else ", no uncommitted changes in the inputs"),
              f"- Inputs digest: {stamp} (tools/reference.py check compares it)",
              f"- Step limit: {STEP_LIMIT * 1e9:g} ns; the netlists exactly as signoff simulates them"
-             " (block schematics; kit cells as each run's cells.spice gives them)",
+             " (sar_core from its extracted layout, the other blocks from their schematics;"
+             " kit cells as each run's cells.spice gives them)",
              f"- Run time: {cpu_min:.0f} CPU-minutes (signoff sim and its ngspice runs)",
              "", "Codes read, controller in Icarus through d_cosim (wrong decisions in brackets):", "",
              "| code | " + " | ".join(CORNERS) + " |",

@@ -40,10 +40,11 @@ with vref = 0.45 V from the host. The zero therefore moves with the supply: 0 V 
 |---|---|---|
 | sar_switch | spice/sar_switch.spice | transmission gate, NMOS W/L 67, low-Vt PMOS, own inverter |
 | sar_dac | spice/sar_dac.spice (tools/gen_dac.py) | 3 x 3 um cap_mim_m3_1 units, 2^i per bit, dummy, 502-unit shunt (512 with the parasitic on X), one inverter a bit |
-| sar_cmp | spice/sar_cmp.spice (trim array by tools/gen_cmp_trim.py) | StrongARM with PMOS gating pair, rst_n reset, starved output buffers, kit latch on le, 31-element steered trim array |
+| sar_cmp | spice/sar_cmp.spice (trim array by tools/gen_cmp_trim.py) | StrongARM with PMOS gating pair, rst_n reset, starved output buffers, le-gated set/reset latch of kit NAND2 cells, 31-element steered trim array |
 | sar_bias | spice/sar_bias.spice | 50 nA diode, pd pin switch and nbias clamp |
+| sar_core | spice/sar_core.spice, layout/sar_core.tcl | sar_cmp and sar_bias drawn as one block in Magic: common-centroid input pair with dummies, the bias diode among the ten tail units, halves mirrored about the pair's axis, guard rings (doc/sar_core_layout.png) |
 | sar_delay | spice/sar_delay.spice | current-starved precharge and window timers on nbias, hold delay |
-| sar_logic | rtl/sar_ctrl.sv, synthesised by the Makefile | 16-cycle sequencer, SAR register, kit clock gate at the clock root |
+| sar_logic | rtl/sar_ctrl.sv, synthesised by the Makefile | 16-cycle sequencer, SAR register, kit clock gate at the clock root; kit-cell transistors in `power` and `pd_current`, the synthesised netlist in Icarus through d_cosim in `function` and `convert` |
 | caudal_sar | spice/caudal_sar.spice | top level, C_ref and wire estimates |
 
 ## Ports
@@ -138,11 +139,12 @@ internal nodes force Gear integration, reltol 1e-4 and a 50 ns step limit on the
 ## Running it
 
 The project needs the `signoff` command (the sign-off tool installed on the design machines),
-ngspice 45 with libngspice, Yosys with read_slang, Python 3 with pytest, and the sky130A kit under
-`PDK_ROOT`. The main job and the tests are:
+ngspice 45 with libngspice and its Icarus bridge (d_cosim), Yosys with read_slang, Icarus Verilog,
+Magic and KLayout, Python 3 with pytest, and the sky130A kit under `PDK_ROOT`. The main job and
+the tests are:
 
-    make signoff    # builds the logic netlist, then `signoff run` on every configuration in signoff/
-    make test       # builds, checks the generated netlists, runs the Python tests
+    make signoff    # builds the logic, the core's layout, then `signoff run` on every configuration in signoff/
+    make test       # builds, checks the generated netlists and the kit-cell list, runs the Python tests
 
 `make check` runs both, and is what CI (`.ci/run`) calls. Only a run whose last line is
 `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed is
@@ -152,6 +154,12 @@ One bench at one corner, while designing:
 
     signoff sim signoff/caudal_sar.toml function --corner typical
 
+Longer runs outside CI, each writing a committed record:
+
+    make reference  # whole-ADC codes at a 2 ns step limit, every corner (doc/reference_codes.md)
+    make crossings  # each block's shortest bench at the crossings of the ranges (doc/crossings.md)
+    make layout     # the core's GDS in build/layout; make doc/sar_core_layout.png redraws the plot
+
 The production trim of one die on a tester goes through `tools/trim.py`. The `trim` bench runs
 the same procedure on the front end in ngspice (`tools/trim_bench.py`).
 
@@ -159,4 +167,5 @@ the same procedure on the front end in ngspice (`tools/trim_bench.py`).
 
 - `doc/design_review.rst`: the design review table and the run that shows each finding closed
 - `doc/failures/`: one note for each design failure met, with its cause and fix
+- `doc/reference_codes.md`, `doc/crossings.md`: the short-step reference and the crossings
 - `signoff/pending`: every row not met yet and every part not built yet, with its reason

@@ -17,3 +17,9 @@ logic-flops-transistor-level.md.
 Fix: none for the kit-cell controller. `function` and `convert` run it in Icarus through
 d_cosim; `power` keeps the kit cells and withholds avg_uw unless both codes and the 80 us period
 are right. Simulating the cells inside blocks from their extracted layouts is the next step.
+
+Later finding: the kit cells came from the kit's plain netlist because sar_logic was listed as a
+cell of the configuration, and a listed parent hides its children's layouts. With sar_logic an
+included level instead, every kit cell of the controller reaches the run "extracted by Magic"
+(`pd_current` at typical, cells.spice). sar_delay is still a listed block with kit cells inside
+(signoff/pending, kit_cells_extracted).
