@@ -44,8 +44,11 @@ echo "code_err_lsb = $&err"
 if ref_c < 0
   echo "reference: no recorded code for this code and corner"
 else
-  let rdiff = abs(got - ref_c)
-  echo "reference_code = $&ref_c"
+  * The recorded code reaches the deck through parameter arithmetic, so it is rounded to
+  * the integer it stands for.
+  let ref_n = floor(ref_c + 0.5)
+  let rdiff = abs(got - ref_n)
+  echo "reference_code = $&ref_n"
   echo "reference_diff = $&rdiff"
 end
 

@@ -108,7 +108,7 @@ otherwise, figures come from the signoff run that the README's results table nam
        ``pd_current`` keep the kit-cell logic and assert the code and the 80 us period
      - ``convert`` and ``function`` equal to the reference record; the power bench's
        assertions
-     - closed for function and convert; the kit-cell controller in power is now simulated from its cells' extracted layouts, and power withholds its figure on a wrong code or period
+     - closed: function and convert run the controller in d_cosim; the kit-cell controller, now simulated from its cells' extracted layouts, converted code 341 at a 2 ns limit in the reference, and power withholds its figure on a wrong code or period
    * - D3
      - The trim search takes single reads and reads one end of each bracket, so one misread
        passes a die on a word eight steps off

@@ -23,3 +23,7 @@ cell of the configuration, and a listed parent hides its children's layouts. Wit
 included level instead, every kit cell of the controller reaches the run "extracted by Magic"
 (`pd_current` at typical, cells.spice). sar_delay is still a listed block with kit cells inside
 (signoff/pending, kit_cells_extracted).
+With its cells extracted, the same kit-cell conversion at a 2 ns step limit read 341 with no
+wrong decision (doc/reference_codes.md), and `power` at a 50 ns limit read 255 in both
+conversions, 80 us apart (`signoff sim`, typical, 1.08 uW); with the plain cells that bench had
+read 255 and 256 at 50 ns, 239 and 255 at 20 ns, and converted once at 10 ns.
