@@ -75,7 +75,7 @@ def results_table(run_dir):
     return verdict, table
 
 
-def section(run_dir, core_dir, commit, date):
+def section(run_dir, core_dir, commit, date, core_commit=None):
     verdict, table = results_table(run_dir)
     core_verdict, core_table = results_table(core_dir)
     lines = [
@@ -86,8 +86,8 @@ def section(run_dir, core_dir, commit, date):
         "",
         table,
         "",
-        f"From `signoff run signoff/sar_core.toml` in the same run: verdict SIGNOFF "
-        f"{core_verdict}, with DRC, LVS and extraction of the drawn core.",
+        f"From `signoff run signoff/sar_core.toml` at commit {core_commit or commit}, {date}: "
+        f"verdict SIGNOFF {core_verdict}, with DRC, LVS and extraction of the drawn core.",
         "",
         core_table,
         END,
@@ -99,6 +99,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--run", type=Path, default=Path("build/signoff/caudal_sar"))
     parser.add_argument("--core-run", type=Path, default=Path("build/signoff/sar_core"))
+    parser.add_argument("--core-commit", help="commit of the core's run, where it differs")
     parser.add_argument("--readme", type=Path, default=Path("README.md"))
     parser.add_argument("--commit", help="commit the run was made on (default: HEAD)")
     parser.add_argument("--date", required=True, help="date of the run, YYYY-MM-DD")
@@ -108,7 +109,7 @@ def main(argv=None):
                                            capture_output=True, text=True, check=True).stdout.strip()
     text = args.readme.read_text()
     try:
-        text = replace(text, BEGIN, END, section(args.run, args.core_run, commit, args.date))
+        text = replace(text, BEGIN, END, section(args.run, args.core_run, commit, args.date, args.core_commit))
         text = replace(text, TIME_BEGIN, TIME_END, time_section(args.run, commit, args.date))
     except (OSError, ValueError, json.JSONDecodeError) as error:
         print(f"no results table: {error}")

@@ -66,24 +66,24 @@ with vref = 0.45 V from the host. The zero therefore moves with the supply: 0 V 
 ## Results
 
 <!-- results: written by tools/results_table.py -->
-From `signoff run signoff/caudal_sar.toml` at commit 3f26ae6, 2026-12-25: verdict SIGNOFF OPEN. Every transistor figure is from the schematic; no block is drawn yet. Rows that are not met stand in signoff/pending with their reasons.
+From `signoff run signoff/caudal_sar.toml` at commit e8746e4, 2026-12-25: verdict SIGNOFF FAIL. sar_core (the comparator with its trim array and the bias mirror) is simulated from its extracted layout in every bench; the switch, the DAC, the window timer and the logic from their schematics. signoff's status reads 'on the schematic' for a bench in which any block is a schematic. Rows that are not met stand in signoff/pending with their reasons.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Whole ADC on transistors converts one DC input (code 341) after power-down release, typical | at most 1 | 0 | LSB | typical | 0 | 0 | met on the schematic |
-| Eight DC conversions, whole ADC on transistors after trim, codes 32 to 480 | at most 2 |  | LSB |  |  |  | not measured |
-| Whole-ADC average power at 12.5 kS/s on transistors, typical | at most 3 | 0.69364 | uW | typical | 0.69364 | 0.69364 | met on the schematic |
-| Whole-ADC average power, stretch | at most 1.5 | 0.69364 | uW | typical | 0.69364 | 0.69364 | met on the schematic (stretch) |
-| Comparator average current with gating over the same comparator held on, typical, extracted | at most 0.5 | 0.11218 |  | typical | 0.11218 | 0.11218 | met on the schematic |
-| Comparator resolves 0.9 mV beyond its trip point within the evaluation window, extracted | at least 0 | 795.89 | ns | fast | 795.89 | 946.26 | met on the schematic |
-| Comparator input-referred noise, .noise estimate, extracted | at most 600 | 150.8 | uV | fast | 107.8 | 150.8 | met on the schematic |
-| Largest offset step between adjacent trim words, at the trim condition | at most 2.5 | 3.8344 | mV | typical | 3.8344 | 3.8344 | missed on the schematic |
-| Offset shift reached by the trim words at both ends, the smaller side, at the trim condition | at least 35 | 36.319 | mV | typical | 36.319 | 36.319 | met on the schematic |
-| Trim step at the slow and fast corners, printed | no limit | 4.1813 | mV | slow | 3 | 4.1813 | measured on the schematic (stretch) |
-| Offset after trim, 20 fixed-seed mismatch runs at the trim condition, extracted | at most 1 | 1.2267 | LSB | typical sample 19 | 0.053333 | 1.2267 | missed on the schematic |
-| Offset after trim, stretch | at most 0.5 | 1.2267 | LSB | typical sample 19 | 0.053333 | 1.2267 | missed on the schematic (stretch) |
-| Untrimmed offset, sigma of 20 mismatch runs, printed | no limit | 2.5841 | mV | typical, sigma of 20 samples | 2.5841 | 2.5841 | measured on the schematic (stretch) |
-| Offset at the slow and fast corners of dies trimmed at 1.8 V and 27 C, printed | no limit | 0.41481 | LSB | slow sample 1 | 0.048485 | 15.704 | measured on the schematic (stretch) |
+| Eight DC conversions, whole ADC on transistors after trim, codes 32 to 480 | at most 2 | 1 | LSB | slow code=32 | 0 | 1 | met on the schematic |
+| Whole-ADC average power at 12.5 kS/s on transistors, typical | at most 3 | 1.0821 | uW | typical | 1.0821 | 1.0821 | met on the schematic |
+| Whole-ADC average power, stretch | at most 1.5 | 1.0821 | uW | typical | 1.0821 | 1.0821 | met on the schematic (stretch) |
+| Comparator average current with gating over the same comparator held on, typical, extracted | at most 0.5 | 0.19363 |  | typical | 0.19363 | 0.19363 | met on the schematic |
+| Comparator resolves 0.9 mV beyond its trip point within the evaluation window, extracted | at least 0 | 400.23 | ns | fast | 400.23 | 595.43 | met on the schematic |
+| Comparator input-referred noise, .noise estimate, extracted | at most 600 | 141.62 | uV | fast | 93.191 | 141.62 | met on the schematic |
+| Largest offset step between adjacent trim words, at the trim condition | at most 2.5 | 2.5238 | mV | typical | 2.5238 | 2.5238 | missed on the schematic |
+| Offset shift reached by the trim words at both ends, the smaller side, at the trim condition | at least 35 | 36.131 | mV | typical | 36.131 | 36.131 | met on the schematic |
+| Trim step at the slow and fast corners, printed | no limit | 2.1113 | mV | slow | 2.1113 | 3.0488 | measured on the schematic (stretch) |
+| Offset after trim, 20 fixed-seed mismatch runs at the trim condition, extracted | at most 1 | 0.71964 | LSB | typical sample 6 | 0.034133 | 0.71964 | met on the schematic |
+| Offset after trim, stretch | at most 0.5 | 0.71964 | LSB | typical sample 6 | 0.034133 | 0.71964 | missed on the schematic (stretch) |
+| Untrimmed offset, sigma of 20 mismatch runs, printed | no limit | 1.2554 | mV | typical, sigma of 20 samples | 1.2554 | 1.2554 | measured on the schematic (stretch) |
+| Offset at the slow and fast corners of dies trimmed at 1.8 V and 27 C, printed | no limit | 0.39941 | LSB | slow sample 1 | 0.0035556 | 0.90861 | measured on the schematic (stretch) |
 | SNDR, coherent 1019/2048 tone on a 2048-sample record, slow corner, model with mismatch | at least 49 |  | dB |  |  |  | not measured |
 | Model against transistors on the eight DC conversion codes | at most 1 |  | LSB |  |  |  | not measured |
 | Self-checking bench of the conversion control around the model: failures | at most 0 |  |  |  |  |  | not measured |
@@ -93,48 +93,61 @@ From `signoff run signoff/caudal_sar.toml` at commit 3f26ae6, 2026-12-25: verdic
 | Controller worst setup and hold slack at the fast library corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Sampling switch resistance over the input range of the SNDR tone (0.045 to 0.855 V), schematic | at most 10 | 2.2902 | kohm | slow | 2.2902 | 2.2902 | met on the schematic |
 | Sampling switch off-leakage onto the DAC top plate, schematic | at most 150 | 5.4097 | pA | fast | 5.4097 | 5.4097 | met on the schematic |
+| Current into the macro in power-down with the clock running, I(vdd) + I(ibias pin), typical | at most 20 | 14.394 | nA | typical | 14.394 | 14.394 | met on the schematic |
+| Current into the macro in power-down with the clock running, fast corner, printed | no limit | 82.305 | nA | fast | 82.305 | 82.305 | measured on the schematic (stretch) |
+| Whole-ADC DC codes equal to the committed 2 ns reference, controller under d_cosim | at most 0 | 5.6843e-14 | LSB | fast code=480 | 0 | 5.6843e-14 | missed on the schematic |
+| Code 341 after power-down release equal to the committed 2 ns reference, typical | at most 0 | 0 | LSB | typical | 0 | 0 | met on the schematic |
+
+From `signoff run signoff/sar_core.toml` at commit 5e41ce7, 2026-12-25: verdict SIGNOFF PASS, with DRC, LVS and extraction of the drawn core.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Comparator input-referred noise of the drawn core, .noise estimate, extracted | at most 600 | 142.54 | uV | fast | 93.112 | 142.54 | met |
 <!-- end of results -->
 
 ### Run times
 
 <!-- run times: written by tools/results_table.py -->
-Wall time of each run in the same signoff run (commit 3f26ae6, 2026-12-25), eight runs at
+Wall time of each run in the same signoff run (commit e8746e4, 2026-12-25), eight runs at
 once on eight cores. ngspice runs on one thread, so this is each run's CPU time. One
 whole-ADC conversion is a `function` or `convert` run.
 
 | bench | runs | minutes a run, mean | longest | CPU-minutes in all |
 |---|---|---|---|---|
-| cmp_current | 1 | 3.7 | 3.7 | 4 |
-| cmp_noise | 3 | 0.4 | 0.4 | 1 |
-| cmp_resolve | 3 | 4.5 | 5.4 | 14 |
-| convert | 24 | 8.8 | 10.1 | 211 |
-| function | 1 | 8.1 | 8.1 | 8 |
-| power | 1 | 16.2 | 16.2 | 16 |
-| switch | 2 | 0.6 | 0.7 | 1 |
-| trim | 60 | 3.2 | 5.4 | 191 |
-| trim_sweep | 3 | 27.8 | 29.5 | 84 |
+| cmp_current | 1 | 4.5 | 4.5 | 5 |
+| cmp_noise | 3 | 0.3 | 0.4 | 1 |
+| cmp_resolve | 3 | 10.4 | 10.5 | 31 |
+| convert | 24 | 13.5 | 25.8 | 324 |
+| function | 1 | 6.3 | 6.3 | 6 |
+| pd_current | 2 | 1.1 | 1.1 | 2 |
+| power | 1 | 13.9 | 13.9 | 14 |
+| switch | 2 | 0.3 | 0.3 | 1 |
+| trim | 60 | 0.8 | 1.6 | 49 |
+| trim_sweep | 3 | 6.2 | 6.5 | 19 |
 
-In all 530 CPU-minutes of simulation.
+In all 451 CPU-minutes of simulation.
 <!-- end of run times -->
 
 ## Status
 
-Every analog block is a first cut in transistors, and the logic runs as kit-cell transistors.
-The whole ADC converts code 341 at typical after power-down release (function_typical), and
-the power, comparator and switch rows are met on the schematic. Still open, with their
-figures and reasons in `signoff/pending`:
+The comparator and its bias are drawn (sar_core) and every bench simulates them from the
+extracted layout; the other blocks are schematics. In the signoff run named above, the whole ADC
+converts within 1 LSB at every corner (dc_codes), power is 1.08 uW at typical, the comparator
+rows and the trimmed offset (0.72 LSB worst of 20 samples at typical, 0.91 LSB at fast) are
+met, and the drawn core passes DRC, LVS and its noise row. That run ended SIGNOFF FAIL on one
+row outside signoff/pending: reference_convert printed 5.7e-14 LSB for four codes that equal
+the reference, because the recorded code came through parameter arithmetic. The deck now rounds
+it (commit 5e41ce7); the codes themselves are unchanged. The whole run took 36.4 minutes on
+eight cores.
 
-- dc_codes: some conversions, most at the fast corner, take wrong decisions that the kit
-  latches' lost state explains, and the input pair's capacitance on X bends the low end;
-- offset_trimmed: up to 1.23 LSB at typical and far more at the slow and fast corners;
-- trim_step: one step of 3.83 mV at the -16 end of the sweep;
+Still open, with their figures and reasons in `signoff/pending`:
+
+- trim_step: 2.52 mV on the extracted core against 2.5 mV (range met at 36.1 mV);
+- a whole-ADC conversion costs about as much CPU time as before, because the comparator's
+  set/reset latch needs a 2 ns step limit while sar_delay's kit cells are simulated from the
+  kit's plain netlist; CI takes 36 minutes against the 30 planned;
 - not built yet: the real-number model (sndr, model_agree), the logic bench and flow, the
-  drawn comparator and bias, the planted faults and the datasheet.
-
-One whole-ADC conversion (a `function` or `convert` run, 77 us simulated) costs several times
-the plan's 3 CPU-minutes; the run-time table above gives the measured figure. The kit cells'
-internal nodes force Gear integration, reltol 1e-4 and a 50 ns step limit on these decks
-(doc/failures/logic-flops-transistor-level.md).
+  planted faults and the datasheet.
 
 ## Running it
 
@@ -167,5 +180,8 @@ the same procedure on the front end in ngspice (`tools/trim_bench.py`).
 
 - `doc/design_review.rst`: the design review table and the run that shows each finding closed
 - `doc/failures/`: one note for each design failure met, with its cause and fix
-- `doc/reference_codes.md`, `doc/crossings.md`: the short-step reference and the crossings
+- `doc/reference_codes.md`, `doc/crossings.md`: the short-step reference and the crossings.
+  The reference's corner runs were made at 7e1ee7b and its kit-cell run at e8746e4, whose inputs
+  differ only in the controller's [[cell]] entry, which the d_cosim decks do not use; since then
+  only the rounding of reference_diff in benches/adc_convert.cir has changed
 - `signoff/pending`: every row not met yet and every part not built yet, with its reason

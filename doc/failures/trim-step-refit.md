@@ -47,7 +47,19 @@ wiring that does not scale with its gate length.
 | 5: sizes of attempt 4 | none | 2.374 | 2.04 | 33.17 (missed) |
 | 6: each length scaled by 2.40 mV over its step, drawn 40 % to the mean | refit | 2.374 | 2.07 | 33.69 (missed) |
 | 7: fixed share 11.9 to 4.8 fF a side (l 1.495 to 0.6), elements 1 and 29 one step shorter | refit | 2.618 (element 30) | 2.32 | 36.21 |
-| 8: lengths whose step stood over 2 % from the mean scaled by the square of the ratio | refit | STEP8 | LOW8 | RANGE8 |
+| 8: lengths whose step stood over 2 % from the mean scaled by the square of the ratio | refit | 2.561 (element 8) | 2.224 (element 9) | 36.13 |
+| 9: elements 1 and 8 one step longer and shorter than in 8 | refit | 2.524 (element 8) | 2.299 (element 9) | 36.13 |
+| 10: element 8 0.025 um shorter than in 9 | refit | 2.636 (element 28) | 2.299 (element 29) | 36.13 |
 
 A uniform 9 % longer set of elements (attempt 6) moved the mean step by less than 1 %, because
 a longer element also adds to the node it dilutes; the fixed share sets the level instead.
+
+Attempts 8 to 10 show the limit of this fit. The mean step is 2.41 mV and the range is met, but
+single steps move by up to 0.2 mV between sweeps that change one element elsewhere: attempt 10
+changed only element 8, and elements 28 to 31, untouched, went from 2.45, 2.49, 2.43 and
+2.47 mV to 2.64, 2.30, 2.58 and 2.32 mV, alternating as one trip point (word +12 and +14) moves.
+Such pairs sum to twice the mean, so the scatter is in the read of single trip points on the
+extracted core, not in the elements. The window that range and step leave (2.334 to 2.5 mV) is
+narrower than that scatter. The sizes of attempt 9 are kept (2.524 mV in the signoff run at
+e8746e4), and trim_step stays in signoff/pending. A finer sweep read (a shorter step limit
+near each trip) is the next thing to try.
