@@ -86,12 +86,13 @@ test: logic netlists
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
 # SIGN-OFF
-# Every configuration in signoff/, whole. The verdict is the last line of each run.
+# Every configuration in signoff/, whole, each run even when another fails. The verdict is the
+# last line of each run.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 signoff: logic netlists layout
 	@echo "Open items (signoff/pending):"; cat signoff/pending; echo
-	@set -e; for config in $(CONFIGS); do $(SIGNOFF) run $$config; done
+	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
 
 check: test signoff
 
