@@ -21,8 +21,10 @@ Vpd pd_src 0 0
 Rpd pd_src pd 10k
 
 * INPUT RAMP
-* 0 to 0.9 V in 1 ms, so the input current is capacitive only.
-Vramp inp 0 pwl(0 0 1m 0.9)
+* 0 to 0.9 V in 1 ms through the source impedance, so the input current is capacitive only
+* and the resistor drops under a microvolt.
+Vramp ramp_src 0 pwl(0 0 1m 0.9)
+Rramp ramp_src inp {rsrc}
 Vinn source_n 0 {vref}
 Rn source_n inn {rsrc}
 XCn inn 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
