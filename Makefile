@@ -124,6 +124,65 @@ doc/sar_core_layout.png: $(CORE_GDS) layout/plot_layout.py
 
 CLEAN += $(CORE_GDS) $(BUILD)/layout/sar_core.log
 
+# PLOTS
+# Datasheet plots in doc/ and their sources in doc/plots.md, outside CI: the trim sweep at
+# typical through signoff sim (about 6 minutes on one core), and the model's transfer, DNL and
+# spectrum from the linearity target's data. TRIM_RUN=folder with TREE=commit plots an earlier
+# trim sweep instead.
+.PHONY: plots
+plots: layout doc/sar_core_layout.png linearity
+	$(PYTHON) tools/plots.py --linearity $(BUILD)/linearity \
+		$(if $(TRIM_RUN),--trim-run $(TRIM_RUN) --tree $(TREE))
+
+# LOGIC VERIFICATION AND FLOW
+# The controller's Icarus benches (reset test and self-checking bench around the model), and
+# the stock OpenROAD flow in build/flow with its routing violations and corner slacks; both
+# are the logic and flow benches of signoff/caudal_sar.toml. The PNG in doc/ is committed:
+# make doc/sar_ctrl_layout.png after a flow change.
+OPENROAD  ?= openroad
+FLOW_GDS  := $(BUILD)/flow/results/sky130hd/sar_ctrl/base/6_final.gds
+
+.PHONY: logic-bench flow
+logic-bench: logic
+	$(PYTHON) tools/logic_bench.py
+
+flow:
+	$(OPENROAD) -exit -no_init -threads 1 flow/sar_ctrl.tcl
+	$(PYTHON) tools/flow_report.py $(BUILD)/flow
+
+$(FLOW_GDS): rtl/sar_ctrl.sv flow/config.mk flow/sar_ctrl.sdc flow/sar_ctrl.tcl
+	$(OPENROAD) -exit -no_init -threads 1 flow/sar_ctrl.tcl
+
+doc/sar_ctrl_layout.png: $(FLOW_GDS) layout/plot_layout.py
+	$(KLAYOUT_PY) layout/plot_layout.py $< $@ 500
+
+# MODEL
+# The real-number model's benches compiled with the controller and the kit's cell models (the
+# model and convert benches compile their own copies in each run). linearity runs the model
+# bench at each corner for its block parameters (about 3 CPU-minutes a corner), then a ramp of
+# at least 16 hits a code; it writes doc/model_linearity.md and the curves' data in
+# build/linearity/, outside CI.
+MODEL_SOURCES := model/caudal_sar.sv rtl/sar_ctrl.sv
+MODEL_BENCHES := $(BUILD)/model/dc_tb.vvp $(BUILD)/model/record_tb.vvp $(BUILD)/model/ramp_tb.vvp
+LINEARITY     := $(BUILD)/linearity
+
+.PHONY: model linearity
+model: $(MODEL_BENCHES)
+
+$(BUILD)/model/%.vvp: model/%.sv $(MODEL_SOURCES)
+	@mkdir -p $(BUILD)/model
+	$(IVERILOG) -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -s $* -o $@ $< $(MODEL_SOURCES) $(HD_VERILOG)
+
+linearity: model layout
+	@for corner in typical slow fast; do \
+		rm -rf $(LINEARITY)/$$corner; \
+		$(SIGNOFF) sim signoff/caudal_sar.toml model --corner $$corner --samples 0 -j 1 \
+			--out $(LINEARITY)/$$corner || exit 1; \
+	done
+	$(PYTHON) tools/linearity.py --runs $(LINEARITY) --doc doc/model_linearity.md
+
+CLEAN += $(MODEL_BENCHES)
+
 # COMMON
 $(BUILD):
 	mkdir -p $@

@@ -2,7 +2,7 @@ import sys
 
 import klayout.lay as lay
 
-USAGE = "usage: $PYTHON_EXE layout/plot_layout.py GDS PNG\n"
+USAGE = "usage: $PYTHON_EXE layout/plot_layout.py GDS PNG [WIDTH]\n"
 
 # sky130 GDS layer/datatype, colour, drawn in this order
 LAYERS = [
@@ -19,10 +19,11 @@ LAYERS = [
 
 
 def main(argv):
-    if len(argv) != 3:
+    if len(argv) not in (3, 4) or (len(argv) == 4 and not argv[3].isdigit()):
         sys.stderr.write(USAGE)
         return 2
     gds, png = argv[1], argv[2]
+    width = int(argv[3]) if len(argv) == 4 else 900
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
@@ -46,7 +47,6 @@ def main(argv):
     view.max_hier()
     view.zoom_fit()
     bb = top.dbbox()
-    width = 900
     height = max(200, int(width * bb.height() / bb.width()))
     view.save_image(png, width, height)
     print(f"{png}: {bb.width():.1f} x {bb.height():.1f} um")

@@ -2,6 +2,7 @@
 """Command benches on the front end: the trim procedure on one die, or the all-word sweep."""
 
 import os
+import re
 import resource
 import sys
 from pathlib import Path
@@ -34,7 +35,19 @@ def front_end_deck(condition_lines=()):
     fixture = (root / "benches" / "front_end.cir").read_text()
     # The core's schematic is a parent level until its layout is listed as a cell.
     core = "" if ".subckt sar_core " in netlist.lower() else (root / "spice" / "sar_core.spice").read_text()
-    return "\n".join(["* caudal_sar front end", header, *condition_lines, netlist, core, fixture])
+    # The window timer is a parent of kit cells, so it is included, not listed.
+    delay = (root / "spice" / "sar_delay.spice").read_text()
+    return "\n".join(["* caudal_sar front end", header, *condition_lines, netlist, core, delay,
+                      fixture])
+
+
+def nominal_word(path=None):
+    """The trim word of benches/trim_word.cir, at which the whole-ADC decks run."""
+    path = Path(path) if path else Path(__file__).resolve().parent.parent / "benches" / "trim_word.cir"
+    found = re.findall(r"^\.param trim_word=(-?\d+)\s*$", path.read_text(), re.M)
+    if len(found) != 1:
+        raise ValueError(f"{path}: expected one '.param trim_word=N', found {len(found)}")
+    return int(found[0])
 
 
 def report(name, value):
@@ -89,6 +102,8 @@ def run_trim(vref):
     report("reads_procedure", device.runs)
     report("trim_word", word)
     report("trim_residual_mv", residual * 1e3)
+    # The whole-ADC decks run at the nominal word; for the nominal die the two must agree.
+    report("nominal_word_diff", abs(word - nominal_word()))
 
     at_trim_condition = (os.environ.get("SIGNOFF_PROCESS") == "tt"
                          and (corner_vdd, corner_temp) == (TRIM_VDD, TRIM_TEMP))
