@@ -16,10 +16,13 @@ caudal_sar function: one conversion at code 341 after power-down release, typica
 .include benches/reference_codes.cir
 
 * SIMULATOR
-* Step limit 2 ns, as in the reference runs (make reference). At 10 ns and 50 ns single steps
-* across le's fall flipped the comparator's NAND2 output latch (doc/failures/cmp-output-latch-long-step.md).
-.param tmax=2n
-.options klu
+* Step limit 20 ns; the reference runs (make reference) take the same deck at 2 ns. With the
+* default reltol one long step flipped the comparator's set/reset latch while the window
+* timer's hold ramp switched (doc/failures/cmp-output-latch-long-step.md), so reltol is 1e-4
+* with a 0.1 fF node shunt, as in the other whole-ADC decks. Bypass skips the evaluation of
+* devices whose terminals did not move, most of them in the trim decoder.
+.param tmax=20n
+.options klu reltol=1e-4 cshunt=1e-16 bypass=1
 
 * MACRO
 * The controller runs in Icarus (benches/adc_cosim.cir): kit flip-flops at transistor level

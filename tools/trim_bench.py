@@ -34,7 +34,10 @@ def front_end_deck(condition_lines=()):
     fixture = (root / "benches" / "front_end.cir").read_text()
     # The core's schematic is a parent level until its layout is listed as a cell.
     core = "" if ".subckt sar_core " in netlist.lower() else (root / "spice" / "sar_core.spice").read_text()
-    return "\n".join(["* caudal_sar front end", header, *condition_lines, netlist, core, fixture])
+    # The window timer is a parent of kit cells, so it is included, not listed.
+    delay = (root / "spice" / "sar_delay.spice").read_text()
+    return "\n".join(["* caudal_sar front end", header, *condition_lines, netlist, core, delay,
+                      fixture])
 
 
 def report(name, value):
