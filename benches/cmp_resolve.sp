@@ -52,9 +52,10 @@ Xff clk dec 0 0 vdd_logic vdd_logic flop_q sky130_fd_sc_hd__dfxtp_1
 * The output latch holds an arbitrary state at the operating point.
 .nodeset v(dec)=0
 * Long steps across the fast le and gate_n edges upset the output latch, so trtol = 1,
-* reltol = 1e-4 and a 0.1 fF shunt on every node, as in the whole-ADC decks; every transient
-* runs at a 1 ns step limit (doc/failures/cmp-sr-latch-numerical-flip.md).
-.options klu method=gear trtol=1 reltol=1e-4 cshunt=1e-16
+* reltol = 1e-4 and a 0.1 fF shunt on every node, as in the whole-ADC decks, and every
+* transient runs at a 5 ns step limit (doc/failures/cmp-sr-latch-numerical-flip.md). Bypass
+* skips the evaluation of devices whose terminals did not move, most of them in the trim decoder.
+.options klu method=gear trtol=1 reltol=1e-4 cshunt=1e-16 bypass=1
 .save v(vdd_cmp) v(inn) v(dec) v(clk) v(flop_q) v(rst_n) v(gate_n) v(latch_enable) v(xcore.xcmp_latch_p) v(xcore.xcmp_latch_n)
 + v(xcore.xcmp_out_p) v(xcore.xcmp_out_n)
 
@@ -105,7 +106,7 @@ while iw < 3
     let mid = (lo + hi)/2
     let vp = vr + mid
     alter vinp dc = $&vp
-    tran 1n 1u 0 1n
+    tran 1n 1u 0 5n
     meas tran dq find v(dec) at=0.98u
     set dq_str = $&dq
     setplot const
@@ -138,7 +139,7 @@ while iw < 3
   while pol > -2
     let vp = vr + trip + pol*0.9e-3
     alter vinp dc = $&vp
-    tran 1n 1.8u 0 1n
+    tran 1n 1.8u 0 5n
     meas tran rst_max max v(rst_n) from=0 to=1.8u
     if rst_max < high
       let bad = 1
@@ -235,7 +236,7 @@ while iw < 3
   while below > 0.5e-3
     let vp = vr + trip - below
     alter vinp dc = $&vp
-    tran 1n 2.8u 0 1n
+    tran 1n 2.8u 0 5n
     meas tran trst when v(rst_n)=$&half rise=1
     meas tran tle when v(latch_enable)=$&half fall=1 td=$&trst
     meas tran tclk when v(clk)=$&half rise=1 td=$&tle

@@ -81,3 +81,22 @@ def test_corner_offset_follows_the_drift(monkeypatch, capsys):
     assert out["trim_word"] == 2 and out["corner_condition_vdd"] == 1.98
     assert abs(out["offset_trimmed_mv"] - (4.5e-3 - 2 * STEP) * 1e3) < 0.1
     assert abs(out["offset_trimmed_lsb"] - abs(4.5e-3 - 2 * STEP) / (1.98 / 1024)) < 0.06
+
+
+def test_nominal_word_of_the_committed_deck():
+    assert trim_bench.nominal_word() == -2
+
+
+@pytest.mark.parametrize("text", ["* no word here\n", ".param trim_word=-2\n.param trim_word=3\n",
+                                  ".param trim_word=minus two\n"])
+def test_nominal_word_missing_or_garbled_fails(tmp_path, text):
+    path = tmp_path / "trim_word.cir"
+    path.write_text(text)
+    with pytest.raises(ValueError):
+        trim_bench.nominal_word(path)
+
+
+def test_nominal_word_reads_either_sign(tmp_path):
+    path = tmp_path / "trim_word.cir"
+    path.write_text("* word\n.param trim_word=7\n")
+    assert trim_bench.nominal_word(path) == 7

@@ -2,6 +2,7 @@
 """Command benches on the front end: the trim procedure on one die, or the all-word sweep."""
 
 import os
+import re
 import resource
 import sys
 from pathlib import Path
@@ -38,6 +39,15 @@ def front_end_deck(condition_lines=()):
     delay = (root / "spice" / "sar_delay.spice").read_text()
     return "\n".join(["* caudal_sar front end", header, *condition_lines, netlist, core, delay,
                       fixture])
+
+
+def nominal_word(path=None):
+    """The trim word of benches/trim_word.cir, at which the whole-ADC decks run."""
+    path = Path(path) if path else Path(__file__).resolve().parent.parent / "benches" / "trim_word.cir"
+    found = re.findall(r"^\.param trim_word=(-?\d+)\s*$", path.read_text(), re.M)
+    if len(found) != 1:
+        raise ValueError(f"{path}: expected one '.param trim_word=N', found {len(found)}")
+    return int(found[0])
 
 
 def report(name, value):
@@ -92,6 +102,8 @@ def run_trim(vref):
     report("reads_procedure", device.runs)
     report("trim_word", word)
     report("trim_residual_mv", residual * 1e3)
+    # The whole-ADC decks run at the nominal word; for the nominal die the two must agree.
+    report("nominal_word_diff", abs(word - nominal_word()))
 
     at_trim_condition = (os.environ.get("SIGNOFF_PROCESS") == "tt"
                          and (corner_vdd, corner_temp) == (TRIM_VDD, TRIM_TEMP))

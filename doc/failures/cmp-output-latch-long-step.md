@@ -23,3 +23,22 @@ limit may hold; each change needs `make reference` again.
 The 9 LSB error of slow code 32 in cmp-input-capacitance.md does not appear in these runs:
 at a 2 ns limit slow code 32 reads 33, with no wrong decision. That figure came from a run with
 the kit-cell controller and a 50 ns limit; its cause was not traced further here.
+
+## Cause found, and a longer step limit
+
+With sar_delay an included level (its kit cells now come from their extracted layouts, as do
+the core's inside the drawn sar_core), `convert` at typical with a 10 ns limit still read code
+32 as 48 and 480 as 447, one wrong decision each (`signoff sim`, extracted core, schematic
+switch, DAC and timer). A rerun of code 32 with the latch's nodes saved showed the window of
+bit 4 decide 0 correctly (X 27 mV below vref, reset_n low, dec 0), le fall, set_n and reset_n
+both return high, and then dec turn to 1 in one step 107 ns later, with nothing at the latch's
+inputs moving. That step is where the window timer's hold ramp switches (late and late_n, just
+before rst_n falls), a step with many Newton iterations elsewhere in the matrix; the bistable
+pair converged to its other state. These decks ran at the default reltol of 1e-3, unlike every
+other deck with kit latches.
+
+Fix: `convert` and `function` run with reltol 1e-4 and the 0.1 fF node shunt of the other
+whole-ADC decks. Codes 32 and 480 then read exactly at 10 ns and at 20 ns. The decks now run
+at a 20 ns limit with `bypass=1` (devices whose terminals did not move are not evaluated
+again, most of them the trim decoder's 300 transistors): 2.7 minutes a conversion at typical
+against 6.8 minutes for the same deck at 2 ns, which is what `make reference` runs.

@@ -22,3 +22,9 @@ whole-ADC decks, and `cmp_resolve` runs every transient at a 1 ns step limit. Wi
 two alone the slow corner still flipped once, at the next clock rise with X 1 mV below the
 trip point (word 0). With the step limit the whole bench held every state at slow, in
 4.6 CPU-minutes against about 2 at a 5 ns limit. The latch itself is not changed.
+
+With sar_core drawn (its NAND2 cells extracted with the core) and sar_delay an included level
+(its kit cells extracted too), the bench held every state at a 5 ns step limit with `bypass=1`:
+slack 484 ns at slow, and 392 to 589 ns at typical and fast, with the held-zero reads right at
+every word (`signoff sim ... cmp_resolve`, sar_core extracted). A run takes about 4.5
+CPU-minutes at slow, against 10 at the 1 ns limit in the CI run at e8746e4.

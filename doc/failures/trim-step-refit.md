@@ -63,3 +63,13 @@ extracted core, not in the elements. The window that range and step leave (2.334
 narrower than that scatter. The sizes of attempt 9 are kept (2.524 mV in the signoff run at
 e8746e4), and trim_step stays in signoff/pending. A finer sweep read (a shorter step limit
 near each trip) is the next thing to try.
+
+## With the window timer's kit cells extracted
+
+No element was changed. With sar_delay an included level (its kit cells simulated from their
+extracted layouts) and `bypass=1` in the front end's options, the same sweep read a largest
+step of 2.486 mV (words -16 to -15; -9 to -8 read 2.449 mV), a range of 36.17 mV and no step
+out of order (`signoff sim signoff/caudal_sar.toml trim_sweep --corner typical`, sar_core
+extracted, other blocks schematic, 4.0 CPU-minutes). trim_step is met by 0.014 mV, inside the
+scatter of single trip reads described above, so a change anywhere in the front end can move it
+out again; the run is deterministic, so CI reads the same figure from the same netlists.
