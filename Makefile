@@ -120,18 +120,19 @@ $(CORE_GDS): layout/sar_core.tcl spice/sar_core.spice spice/sar_cmp.spice spice/
 	@grep -q "^sar_core: " $(BUILD)/layout/sar_core.log || { tail -20 $(BUILD)/layout/sar_core.log; exit 1; }
 
 doc/sar_core_layout.png: $(CORE_GDS) layout/plot_layout.py
-	$(KLAYOUT_PY) layout/plot_layout.py $< $@
+	$(KLAYOUT_PY) layout/plot_layout.py $< $@ 700
 
 CLEAN += $(CORE_GDS) $(BUILD)/layout/sar_core.log
 
 # PLOTS
 # Datasheet plots in doc/ and their sources in doc/plots.md, outside CI: the trim sweep at
-# typical through signoff sim (about 6 minutes on one core), and the model's transfer, DNL and
-# spectrum from the linearity target's data. TRIM_RUN=folder with TREE=commit plots an earlier
-# trim sweep instead.
+# typical through signoff sim (about 6 minutes on one core), and the model's transfer, DNL,
+# spectrum and power split by block from the data of `make linearity`, which runs first and is
+# not remade here. TRIM_RUN=folder with TREE=commit plots an earlier trim sweep instead.
 .PHONY: plots
-plots: layout doc/sar_core_layout.png linearity
-	$(PYTHON) tools/plots.py --linearity $(BUILD)/linearity \
+plots: layout doc/sar_core_layout.png
+	@test -f $(LINEARITY)/dnl_typical.csv || { echo "plots: run make linearity first"; exit 1; }
+	$(PYTHON) tools/plots.py --linearity $(LINEARITY) \
 		$(if $(TRIM_RUN),--trim-run $(TRIM_RUN) --tree $(TREE))
 
 # LOGIC VERIFICATION AND FLOW

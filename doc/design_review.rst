@@ -25,7 +25,7 @@ otherwise, figures come from the signoff run that the README's results table nam
        from the word; sizes fitted from an all-32-word sweep (tools/gen_cmp_trim.py)
      - ``trim_sweep`` (trim_step, trim_range at typical; steps at slow and fast printed);
        ``cmp_resolve`` at words -16, 0 and +15
-     - open: on the drawn core trim_range is met (36.1 mV) and cmp_resolve holds at the three words at every corner, but trim_step reads 2.52 mV against 2.5 (signoff/pending, ten recorded attempts in doc/failures/trim-step-refit.md)
+     - closed: on the drawn core, with every kit cell extracted, trim_step reads 2.486 mV and trim_range 36.17 mV; the step margin is inside the scatter of single trip reads (doc/failures/trim-step-refit.md), so a change in the front end needs the sweep again
    * - R2
      - A die with +40 mV offset pins the search at +15 and passes trim with about 5 mV left
      - bad dies shipped
@@ -40,7 +40,7 @@ otherwise, figures come from the signoff run that the README's results table nam
      - untrimmed sigma budgeted at 4 mV or less (input pair W·L = 24 um2); the drift is stated
        in the datasheet
      - ``trim`` bench: offset_untrimmed_sigma and offset_trimmed_corners printed
-     - measured: untrimmed sigma and the corner offsets are printed, and the drift of the dies trimmed at 27 C stays within 1 LSB at slow and fast; the datasheet line is not written yet (signoff/pending)
+     - closed: untrimmed sigma and the corner offsets are printed, the dies trimmed at 27 C stay within 1 LSB at slow and fast, and doc/datasheet.md states the drift
    * - R4
      - Slow corner, code 480 sampled after code 32: the switch's PMOS is off and a long-L
        NMOS gives about 24 LSB of error
@@ -58,7 +58,7 @@ otherwise, figures come from the signoff run that the README's results table nam
        counts the ibias pin
      - ``pd_current`` with the clock running (project row pd_current at typical, fast
        printed); ``function`` starts in pd and converts after release
-     - closed on the transistors (pd_current row met at typical, fast printed); the datasheet line is pending
+     - closed: pd_current row met at typical, fast printed, and stated in doc/datasheet.md
    * - R6
      - PMOS reset devices on an active-high rst would be off in precharge and on in evaluation
      - every code 0 or 511
@@ -71,24 +71,27 @@ otherwise, figures come from the signoff run that the README's results table nam
      - With start held high the counter restarts at cycle 15, giving 75 us a conversion
      - 7 % power error, wrong rate
      - 4-bit cycle counter that wraps at 16; start is examined only at the wrap
-     - ``power`` withholds its figure unless conversions are exactly 80 us apart; the logic's
-       own bench is not built yet
-     - half closed: the power bench's period check holds; the logic's own bench is pending
+     - ``power`` withholds its figure unless conversions are exactly 80 us apart; the ``logic``
+       bench checks 80 us between conversions with start held high (logic_bench), and the
+       planted fault logic_restart_before_wrap (70 us) must fail it
+     - closed
    * - R8
      - 24 whole-ADC conversions with kit-cell logic plus 60 trim samples overrun the CI budget
      - CI over 60 minutes
      - step limits set on every deck; trim and trim_sweep on the front end in one ngspice
        session a sample; power over one settling and one measured conversion
      - CPU time per bench in the README
-     - open: see D6
+     - closed: the clean-clone ``.ci/run`` of 344ebeb took 21.2 minutes on eight cores, 230 CPU-minutes of simulation; the conversion's own CPU time stays open under D6
    * - S1
      - At slow, a switch with 50 kohm at VDD/2 lags a full-scale tone by an input-dependent
        time, about -45 dB of distortion that a model sampling vin exactly would not show
      - SNDR over-stated by the model
      - Ron held to 10 kohm or less over 0.045 to 0.855 V at slow (project row switch_ron),
        leakage under its 150 pA row; the model must apply the switch's measured tau(vin)
-     - ``switch`` (switch_ron, switch_leakage)
-     - switch part closed; the model is not built yet (signoff/pending, sndr)
+     - ``switch`` (switch_ron, switch_leakage); ``model`` (sndr at slow, 10 samples) with
+       tau(vin) from sar_switch's Ron measured in the bench's own block simulations
+     - closed: the model samples through (rsrc + Ron(vin))·C_top with Ron(vin) from the run's
+       block simulation (model/caudal_sar.sv, tools/model_params.py)
    * - D1
      - Typical, code 64: the kit transparent latch behind the comparator jumps from 0 to 1
        after le falls, 3 ns before the reset, and the code reads 257
@@ -133,21 +136,21 @@ otherwise, figures come from the signoff run that the README's results table nam
      - reference conversions at a 2 ns step limit (``make reference``), recorded; CI's codes
        must equal them
      - doc/reference_codes.md; project row reference_agree on ``function`` and ``convert``
-     - closed: doc/reference_codes.md records 27 conversions at a 2 ns step limit, all within 1 LSB of the transfer and with no wrong decision, and CI's rows reference_convert and reference_function hold every code to it. CI runs the same 2 ns limit, which the set/reset latch of plain kit NAND2 cells needs (doc/failures/cmp-output-latch-long-step.md)
+     - closed: doc/reference_codes.md records 27 conversions at a 2 ns step limit, all within 1 LSB of the transfer and with no wrong decision, and CI's rows reference_convert and reference_function hold every code to it. CI runs the same decks at a 20 ns limit with reltol 1e-4, after a flip of the output latch at the default reltol was traced (doc/failures/cmp-output-latch-long-step.md)
    * - D6
      - The signoff run took 67 minutes on 8 cores; trim sweeps ran within 2 minutes of their
        30-minute limit
      - CI over its budget
      - d_cosim controller; shorter front-end reads with no repeated operating points
      - run-time table in the README, measured side by side against 58870f6
-     - open: a trim sweep runs at 0.35 of its time at 58870f6 and a trim sample at 0.49 to 0.56, but a conversion costs about as much as before (3.5 against 3.1 CPU-minutes) at the 2 ns limit; signoff/pending, conversion_time
+     - open: side by side, a conversion costs 0.6 of its CPU time at 58870f6 (2.8 against 4.7 CPU-minutes), not a third; a trim sweep and a trim sample ran at 0.35 and 0.49 to 0.56 of theirs (signoff/pending, conversion_time)
    * - D7
      - Every kit cell was simulated from the kit's netlist, with no junction areas or wiring
      - schematics not simulated as the specification requires
      - a [[cell]] entry with parasitics = "c" for every kit cell used (tools/kit_cells.py checks
        the list in ``make test``); the drawn core is simulated from its own extraction
      - the run's cells.spice files
-     - half closed: every kit cell is listed, and the controller's and the drawn core's kit cells reach the runs extracted; sar_delay's four kit cells still come from the kit's plain netlist (signoff/pending, kit_cells_extracted)
+     - closed: sar_delay is an included level like the controller, so its kit cells reach every run extracted, as do the drawn core's and the bench drivers'
    * - D8
      - The review table and failure notes lived under docs/ instead of doc/
      - documents not where the specification puts them

@@ -80,14 +80,33 @@ def bench_log(folder):
     raise PlotError(f"{folder} holds no run.log or command.log")
 
 
+# The sources that make the plotted data; this script is left out, so that a change to a
+# plot's drawing does not mark data from the committed model as uncommitted.
+SOURCES = ["model", "tools", "rtl", "spice", "benches", "layout", "signoff", "Makefile",
+           ":!tools/plots.py"]
+
+
 def commit():
     head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
                           capture_output=True, text=True)
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+    dirty = subprocess.run(["git", "status", "--porcelain", "--", *SOURCES], cwd=ROOT,
                            capture_output=True, text=True)
-    if head.returncode:
+    if head.returncode or dirty.returncode:
         return "unknown commit"
     return head.stdout.strip() + (" with uncommitted changes" if dirty.stdout.strip() else "")
+
+
+def linearity_tree(doc, folder):
+    """The commit that tools/linearity.py named in its document when it wrote the data."""
+    doc, data = Path(doc), Path(folder) / "dnl_typical.csv"
+    if not doc.exists() or not data.exists():
+        raise PlotError(f"{doc} or {data} is missing: run make linearity")
+    match = re.search(r"at commit (.+?); do not edit", doc.read_text())
+    if not match:
+        raise PlotError(f"{doc} names no commit")
+    if doc.stat().st_mtime < data.stat().st_mtime:
+        raise PlotError(f"{data} is newer than {doc}: the data's tree is unknown")
+    return match.group(1)
 
 
 def run_bench(bench, corner, out):
@@ -123,7 +142,7 @@ def plot_trim(run_log, png, label):
     top.axhline(0, color="grey", linewidth=0.6)
     top.set_ylabel("offset (mV)")
     top.grid(alpha=0.3)
-    top.set_title(f"Offset against trim word, typical ({label})", fontsize=9)
+    top.set_title(f"Offset against trim word, typical\n({label})", fontsize=9)
     bottom.bar([word + 0.5 for word in WORDS[:-1]], steps, width=0.7)
     bottom.axhline(2.5, color="red", linewidth=0.8, label="2.5 mV")
     bottom.set_ylabel("step (mV)")
@@ -226,11 +245,149 @@ def plot_spectrum(codes_path, png, label):
             "ENOB (bits)": result["enob_bits"]}
 
 
+# POWER SPLIT
+# The controller's en is high for nine windows a conversion (rtl/sar_ctrl.sv), one decision each.
+DECISIONS = 9
+BITS = 9
+SPLIT_KEYS = (["vdd", "e_decision_j", "p_static_w"]
+              + [f"e_dac_{edge}_{bit}" for edge in ("rise", "fall") for bit in range(BITS)])
+BLOCKS = ("bias pin", "comparator and window timer", "DAC drivers", "static, other")
+
+
+def split_params(values):
+    """The parameters that the split uses; a missing or negative one fails."""
+    missing = [key for key in SPLIT_KEYS if key not in values]
+    if missing:
+        raise PlotError(f"model parameters lack {', '.join(missing)}")
+    negative = [key for key in SPLIT_KEYS if not float(values[key]) >= 0]
+    if negative:
+        raise PlotError(f"model parameters {', '.join(negative)} are negative or not numbers")
+    return {key: float(values[key]) for key in SPLIT_KEYS}
+
+
+def check_codes(codes):
+    import numpy as np
+
+    codes = np.asarray(codes, dtype=float)
+    if codes.ndim != 1 or len(codes) < 2:
+        raise PlotError("a code record of at least two conversions is needed")
+    if np.any(codes != np.round(codes)) or np.any(codes < 0) or np.any(codes >= 2 ** BITS):
+        raise PlotError(f"codes must be integers from 0 to {2 ** BITS - 1}")
+    return codes.astype(int)
+
+
+def dac_energy(values, codes, previous):
+    """DAC driver energy (J) of conversions to `codes`, each after one to `previous`.
+
+    The plate of bit i is the inverse of d[i]: d[i] rising moves the plate down (e_dac_fall_i),
+    d[i] falling moves it up (e_dac_rise_i). A conversion loads d = 1_0000_0000 over the
+    previous code, sets the trial bits 7 to 0 in turn, and clears each bit decided 0.
+    """
+    import numpy as np
+
+    p = split_params(values)
+    codes, previous = np.asarray(codes, dtype=int), np.asarray(previous, dtype=int)
+    rise = np.array([p[f"e_dac_rise_{bit}"] for bit in range(BITS)])
+    fall = np.array([p[f"e_dac_fall_{bit}"] for bit in range(BITS)])
+    bits = np.arange(BITS)
+    code_bits = (codes[..., None] >> bits) & 1
+    previous_bits = (previous[..., None] >> bits) & 1
+    load = (1 - previous_bits[..., 8]) * fall[8] + previous_bits[..., :8] @ rise[:8]
+    trials = fall[:8].sum()
+    decided_zero = (1 - code_bits) @ rise
+    return load + trials + decided_zero
+
+
+def power_split(values, codes, ibias, rate=SAMPLE_RATE):
+    """Energy per conversion (J) of each block, in the order of BLOCKS, from the model's
+    parameters, a record of codes (each conversion after the one before it) and the bias pin's
+    current; the bias pin draws vdd × ibias of the static power."""
+    p = split_params(values)
+    codes = check_codes(codes)
+    if not ibias > 0 or not rate > 0:
+        raise PlotError(f"ibias {ibias:.3g} A and rate {rate:.3g} S/s must be positive")
+    bias = p["vdd"] * ibias
+    if bias > p["p_static_w"]:
+        raise PlotError(f"bias pin {bias:.3g} W exceeds the static power {p['p_static_w']:.3g} W")
+    return {"bias pin": bias / rate,
+            "comparator and window timer": DECISIONS * p["e_decision_j"],
+            "DAC drivers": float(dac_energy(p, codes[1:], codes[:-1]).mean()),
+            "static, other": (p["p_static_w"] - bias) / rate}
+
+
+def dac_energy_all_codes(values):
+    """Mean DAC driver energy over every code, the previous code drawn independently."""
+    import numpy as np
+
+    codes = np.arange(2 ** BITS)
+    return float(dac_energy(values, codes, np.roll(codes, 1)).mean())
+
+
+def read_model_run(folder):
+    """Parameters, codes and bias current of a `model` bench run folder."""
+    import model_params
+    import spectrum
+    import linearity
+
+    folder = Path(folder)
+    try:
+        values = model_params.read_params(folder / "model.params")
+        codes = spectrum.read_record(folder / "codes.txt")
+        ibias = linearity.header_param(folder / "header.spice", "ibias")
+    except (model_params.ParamError, spectrum.RecordError, linearity.LinearityError) as error:
+        raise PlotError(str(error)) from None
+    return values, codes, ibias
+
+
+def model_energy(log_path):
+    figures = read_figures(log_path)
+    if "energy_per_conversion_pj" not in figures:
+        raise PlotError(f"{log_path} prints no energy_per_conversion_pj")
+    return figures["energy_per_conversion_pj"] * 1e-12
+
+
+def agreement(split_total, model_total, tolerance=0.02):
+    """The split's sum against the model's own figure, within a relative tolerance."""
+    if not model_total > 0 or abs(split_total / model_total - 1) > tolerance:
+        raise PlotError(f"split sums to {split_total * 1e12:.3f} pJ, the model printed "
+                        f"{model_total * 1e12:.3f} pJ per conversion")
+
+
+def plot_power_split(split, png, label, source):
+    plt = pyplot()
+    names = list(split)
+    energies = [split[name] * 1e12 for name in names]
+    figure, axes = plt.subplots(figsize=(5.5, 3.3))
+    bars = axes.bar(range(len(names)), energies, width=0.6, color="tab:blue")
+    for bar, energy in zip(bars, energies):
+        axes.annotate(f"{energy:.2f} pJ\n{energy * SAMPLE_RATE * 1e-3:.1f} nW",
+                      (bar.get_x() + bar.get_width() / 2, energy), ha="center", va="bottom",
+                      fontsize=7, xytext=(0, 2), textcoords="offset points")
+    axes.set_xticks(range(len(names)), [name.replace(" and ", " and\n").replace(", ", ",\n")
+                                        for name in names], fontsize=8)
+    axes.set_ylim(0, max(energies) * 1.3)
+    axes.set_ylabel("energy per conversion (pJ)")
+    scale = SAMPLE_RATE * 1e-3
+    right = axes.secondary_yaxis("right", functions=(lambda e: e * scale, lambda w: w / scale))
+    right.set_ylabel("power at 12.5 kS/s (nW)")
+    total = sum(energies)
+    axes.set_title(f"Power by block, model, {label}: {total:.1f} pJ, "
+                   f"{total * scale:.0f} nW in all", fontsize=9)
+    axes.grid(axis="y", alpha=0.3)
+    figure.text(0.01, 0.01, f"From the model's block simulations at typical ({source}); "
+                "controller not included.\nDAC drivers: mean over the SNDR record's "
+                "conversions, each after the one before it.", fontsize=6.5)
+    figure.tight_layout(rect=(0, 0.07, 1, 1))
+    figure.savefig(png, dpi=110)
+    plt.close(figure)
+
+
 # NOTES
 
 def write_notes(path, entries):
     lines = ["# Datasheet plots", "",
-             "Written by tools/plots.py (`make plots`); the runs named here made the data.", ""]
+             f"Written by tools/plots.py (`make plots`) at commit {commit()}; the runs named "
+             "here made the data, and each names the tree it ran on.", ""]
     for png, source, figures in entries:
         lines += [f"## {png}", "", source, ""]
         lines += [f"- {name}: {value:.4g}" for name, value in figures.items()]
@@ -276,7 +433,7 @@ def main(argv=None):
         if args.linearity:
             folder = Path(args.linearity).resolve()
             if folder.is_relative_to(ROOT):
-                tree = commit()
+                tree = linearity_tree(ROOT / "doc" / "model_linearity.md", folder)
             elif args.tree:
                 tree = args.tree
             else:
@@ -297,6 +454,35 @@ def main(argv=None):
                             f"`make linearity` ({shown(codes)}), {made_at(codes)}, tree at "
                             f"{tree}. The sndr row itself is judged on 10 mismatch samples.",
                             figures))
+            run = folder / "typical" / "spec" / "model" / "typical"
+            values, codes, ibias = read_model_run(run)
+            split = power_split(values, codes, ibias)
+            source = ("sar_core extracted, other blocks schematic"
+                      if netlist_source(run / "command.log") == "extracted"
+                      else "every block from its schematic")
+            plot_power_split(split, ROOT / "doc" / "power_split.png", "typical", source)
+            figures = {f"{name} (pJ per conversion)": energy * 1e12 for name, energy in split.items()}
+            figures.update({f"{name} (nW at 12.5 kS/s)": energy * SAMPLE_RATE * 1e9
+                            for name, energy in split.items()})
+            figures["sum (pJ per conversion)"] = sum(split.values()) * 1e12
+            figures["model's energy_per_conversion_pj"] = model_energy(run / "command.log") * 1e12
+            agreement(sum(split.values()), model_energy(run / "command.log"))
+            figures["DAC drivers, mean over all codes (pJ)"] = dac_energy_all_codes(values) * 1e12
+            entries.append(("doc/power_split.png",
+                            f"Energy per conversion and power at 12.5 kS/s of each analog block, "
+                            f"from the parameter file of the `model` bench run of `make linearity` "
+                            f"at typical without mismatch ({shown(run / 'model.params')}, "
+                            f"{made_at(run / 'model.params')}, tree at {tree}): block simulations "
+                            f"with {source}. The controller is not included. Comparator and "
+                            f"window timer: {DECISIONS} decisions of e_decision_j. DAC drivers: "
+                            f"the plate edges of each of the record's {len(codes) - 1} conversions "
+                            f"after the first (codes.txt), each after the one before it, "
+                            f"averaged; the mean over all codes is given beside it. Bias pin: "
+                            f"vdd × ibias at the corner's nominal {ibias * 1e9:g} nA; static, "
+                            f"other: the rest of p_static_w (mirror, idle comparator, window "
+                            f"timer, DAC and switch). The sum is checked against the model's own "
+                            f"energy_per_conversion_pj, which also counts the record's first, "
+                            f"unrecorded conversion.", figures))
         write_notes(ROOT / "doc" / "plots.md", entries)
     except PlotError as error:
         print(f"plots: {error}", file=sys.stderr)

@@ -46,6 +46,8 @@ with vref = 0.45 V from the host. The zero therefore moves with the supply: 0 V 
 | sar_delay | spice/sar_delay.spice | current-starved precharge and window timers on nbias, hold delay |
 | sar_logic | rtl/sar_ctrl.sv, synthesised by the Makefile | 16-cycle sequencer, SAR register, kit clock gate at the clock root; kit-cell transistors in `power` and `pd_current`, the synthesised netlist in Icarus through d_cosim in `function` and `convert` |
 | caudal_sar | spice/caudal_sar.spice | top level, C_ref and wire estimates |
+| model | model/caudal_sar.sv | real-number model of the whole ADC around the RTL controller, parameters from block simulations |
+| layout of sar_logic | flow/ | the controller through the stock OpenROAD flow (doc/sar_ctrl_layout.png) |
 
 ## Ports
 
@@ -66,39 +68,41 @@ with vref = 0.45 V from the host. The zero therefore moves with the supply: 0 V 
 ## Results
 
 <!-- results: written by tools/results_table.py -->
-From `signoff run signoff/caudal_sar.toml` at commit e8746e4, 2026-12-25: verdict SIGNOFF FAIL. sar_core (the comparator with its trim array and the bias mirror) is simulated from its extracted layout in every bench; the switch, the DAC, the window timer and the logic from their schematics. signoff's status reads 'on the schematic' for a bench in which any block is a schematic. Rows that are not met stand in signoff/pending with their reasons.
+From `signoff run signoff/caudal_sar.toml` at commit 344ebeb, 2026-12-25: verdict SIGNOFF PASS. sar_core (the comparator with its trim array and the bias mirror) is simulated from its extracted layout in every bench; the switch, the DAC, the window timer and the logic from their schematics. signoff's status reads 'on the schematic' for a bench in which any block is a schematic. Rows that are not met stand in signoff/pending with their reasons.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Whole ADC on transistors converts one DC input (code 341) after power-down release, typical | at most 1 | 0 | LSB | typical | 0 | 0 | met on the schematic |
 | Eight DC conversions, whole ADC on transistors after trim, codes 32 to 480 | at most 2 | 1 | LSB | slow code=32 | 0 | 1 | met on the schematic |
-| Whole-ADC average power at 12.5 kS/s on transistors, typical | at most 3 | 1.0821 | uW | typical | 1.0821 | 1.0821 | met on the schematic |
-| Whole-ADC average power, stretch | at most 1.5 | 1.0821 | uW | typical | 1.0821 | 1.0821 | met on the schematic (stretch) |
-| Comparator average current with gating over the same comparator held on, typical, extracted | at most 0.5 | 0.19363 |  | typical | 0.19363 | 0.19363 | met on the schematic |
-| Comparator resolves 0.9 mV beyond its trip point within the evaluation window, extracted | at least 0 | 400.23 | ns | fast | 400.23 | 595.43 | met on the schematic |
-| Comparator input-referred noise, .noise estimate, extracted | at most 600 | 141.62 | uV | fast | 93.191 | 141.62 | met on the schematic |
-| Largest offset step between adjacent trim words, at the trim condition | at most 2.5 | 2.5238 | mV | typical | 2.5238 | 2.5238 | missed on the schematic |
-| Offset shift reached by the trim words at both ends, the smaller side, at the trim condition | at least 35 | 36.131 | mV | typical | 36.131 | 36.131 | met on the schematic |
-| Trim step at the slow and fast corners, printed | no limit | 2.1113 | mV | slow | 2.1113 | 3.0488 | measured on the schematic (stretch) |
-| Offset after trim, 20 fixed-seed mismatch runs at the trim condition, extracted | at most 1 | 0.71964 | LSB | typical sample 6 | 0.034133 | 0.71964 | met on the schematic |
-| Offset after trim, stretch | at most 0.5 | 0.71964 | LSB | typical sample 6 | 0.034133 | 0.71964 | missed on the schematic (stretch) |
-| Untrimmed offset, sigma of 20 mismatch runs, printed | no limit | 1.2554 | mV | typical, sigma of 20 samples | 1.2554 | 1.2554 | measured on the schematic (stretch) |
-| Offset at the slow and fast corners of dies trimmed at 1.8 V and 27 C, printed | no limit | 0.39941 | LSB | slow sample 1 | 0.0035556 | 0.90861 | measured on the schematic (stretch) |
-| SNDR, coherent 1019/2048 tone on a 2048-sample record, slow corner, model with mismatch | at least 49 |  | dB |  |  |  | not measured |
-| Model against transistors on the eight DC conversion codes | at most 1 |  | LSB |  |  |  | not measured |
-| Self-checking bench of the conversion control around the model: failures | at most 0 |  |  |  |  |  | not measured |
-| Unknown outputs after reset, Icarus | at most 0 |  |  |  |  |  | not measured |
-| Controller through the kit's stock OpenROAD flow: routing violations | at most 0 |  |  |  |  |  | not measured |
-| Controller worst setup and hold slack at the slow library corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Controller worst setup and hold slack at the fast library corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Whole-ADC average power at 12.5 kS/s on transistors, typical | at most 3 | 1.0822 | uW | typical | 1.0822 | 1.0822 | met on the schematic |
+| Whole-ADC average power, stretch | at most 1.5 | 1.0822 | uW | typical | 1.0822 | 1.0822 | met on the schematic (stretch) |
+| Comparator average current with gating over the same comparator held on, typical, extracted | at most 0.5 | 0.19317 |  | typical | 0.19317 | 0.19317 | met |
+| Comparator resolves 0.9 mV beyond its trip point within the evaluation window, extracted | at least 0 | 392.24 | ns | fast | 392.24 | 588.83 | met |
+| Comparator input-referred noise, .noise estimate, extracted | at most 600 | 142.54 | uV | fast | 93.112 | 142.54 | met |
+| Largest offset step between adjacent trim words, at the trim condition | at most 2.5 | 2.4863 | mV | typical | 2.4863 | 2.4863 | met on the schematic |
+| Offset shift reached by the trim words at both ends, the smaller side, at the trim condition | at least 35 | 36.169 | mV | typical | 36.169 | 36.169 | met on the schematic |
+| Trim step at the slow and fast corners, printed | no limit | 2.0925 | mV | slow | 2.0925 | 2.955 | measured on the schematic (stretch) |
+| Offset after trim, 20 fixed-seed mismatch runs at the trim condition, extracted | at most 1 | 0.71964 | LSB | typical sample 6 | 0.022756 | 0.71964 | met on the schematic |
+| Offset after trim, stretch | at most 0.5 | 0.71964 | LSB | typical sample 6 | 0.022756 | 0.71964 | missed on the schematic (stretch) |
+| Untrimmed offset, sigma of 20 mismatch runs, printed | no limit | 1.3194 | mV | typical, sigma of 20 samples | 1.3194 | 1.3194 | measured on the schematic (stretch) |
+| Offset at the slow and fast corners of dies trimmed at 1.8 V and 27 C, printed | no limit | 0.39941 | LSB | slow sample 1 | 0.0035556 | 0.9183 | measured on the schematic (stretch) |
+| SNDR, coherent 1019/2048 tone on a 2048-sample record, slow corner, model with mismatch | at least 49 | 54.254 | dB | slow sample 9 | 54.254 | 54.591 | met on the schematic |
+| Model against transistors on the eight DC conversion codes | at most 1 | 1 | LSB | slow code=64 | 0 | 1 | met on the schematic |
+| Self-checking bench of the conversion control around the model: failures | at most 0 | 0 |  | typical | 0 | 0 | met |
+| Unknown outputs after reset, Icarus | at most 0 | 0 |  | typical | 0 | 0 | met |
+| Controller through the kit's stock OpenROAD flow: routing violations | at most 0 | 0 |  | typical | 0 | 0 | met |
+| Controller worst setup and hold slack at the slow library corner, 5% derate | at least 0 | 0.593 | ns | typical | 0.593 | 0.593 | met |
+| Controller worst setup and hold slack at the fast library corner, 5% derate | at least 0 | 0.1057 | ns | typical | 0.1057 | 0.1057 | met |
 | Sampling switch resistance over the input range of the SNDR tone (0.045 to 0.855 V), schematic | at most 10 | 2.2902 | kohm | slow | 2.2902 | 2.2902 | met on the schematic |
 | Sampling switch off-leakage onto the DAC top plate, schematic | at most 150 | 5.4097 | pA | fast | 5.4097 | 5.4097 | met on the schematic |
 | Current into the macro in power-down with the clock running, I(vdd) + I(ibias pin), typical | at most 20 | 14.394 | nA | typical | 14.394 | 14.394 | met on the schematic |
 | Current into the macro in power-down with the clock running, fast corner, printed | no limit | 82.305 | nA | fast | 82.305 | 82.305 | measured on the schematic (stretch) |
-| Whole-ADC DC codes equal to the committed 2 ns reference, controller under d_cosim | at most 0 | 5.6843e-14 | LSB | fast code=480 | 0 | 5.6843e-14 | missed on the schematic |
+| Whole-ADC DC codes equal to the committed 2 ns reference, controller under d_cosim | at most 0 | 0 | LSB | typical code=32 | 0 | 0 | met on the schematic |
 | Code 341 after power-down release equal to the committed 2 ns reference, typical | at most 0 | 0 | LSB | typical | 0 | 0 | met on the schematic |
+| SNDR, coherent 1019/2048 tone on a 2048-sample record, typical, model without mismatch | at least 49 | 54.813 | dB | typical | 54.813 | 54.813 | met on the schematic |
+| Trim word picked for the nominal die against the whole-ADC decks' word, at the trim condition | at most 0 | 0 |  | typical | 0 | 0 | met on the schematic |
 
-From `signoff run signoff/sar_core.toml` at commit 5e41ce7, 2026-12-25: verdict SIGNOFF PASS, with DRC, LVS and extraction of the drawn core.
+From `signoff run signoff/sar_core.toml` at commit 344ebeb, 2026-12-25: verdict SIGNOFF PASS, with DRC, LVS and extraction of the drawn core.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -108,52 +112,52 @@ From `signoff run signoff/sar_core.toml` at commit 5e41ce7, 2026-12-25: verdict 
 ### Run times
 
 <!-- run times: written by tools/results_table.py -->
-Wall time of each run in the same signoff run (commit e8746e4, 2026-12-25), eight runs at
+Wall time of each run in the same signoff run (commit 344ebeb, 2026-12-25), eight runs at
 once on eight cores. ngspice runs on one thread, so this is each run's CPU time. One
 whole-ADC conversion is a `function` or `convert` run.
 
 | bench | runs | minutes a run, mean | longest | CPU-minutes in all |
 |---|---|---|---|---|
-| cmp_current | 1 | 4.5 | 4.5 | 5 |
-| cmp_noise | 3 | 0.3 | 0.4 | 1 |
-| cmp_resolve | 3 | 10.4 | 10.5 | 31 |
-| convert | 24 | 13.5 | 25.8 | 324 |
-| function | 1 | 6.3 | 6.3 | 6 |
-| pd_current | 2 | 1.1 | 1.1 | 2 |
-| power | 1 | 13.9 | 13.9 | 14 |
+| cmp_current | 1 | 2.8 | 2.8 | 3 |
+| cmp_noise | 3 | 0.3 | 0.3 | 1 |
+| cmp_resolve | 3 | 3.6 | 4.1 | 11 |
+| convert | 24 | 6.3 | 10.6 | 152 |
+| flow | 1 | 1.9 | 1.9 | 2 |
+| function | 1 | 2.3 | 2.3 | 2 |
+| logic | 1 | 0.0 | 0.0 | 0 |
+| model | 11 | 1.0 | 1.3 | 11 |
+| pd_current | 2 | 1.0 | 1.1 | 2 |
+| power | 1 | 7.6 | 7.6 | 8 |
 | switch | 2 | 0.3 | 0.3 | 1 |
-| trim | 60 | 0.8 | 1.6 | 49 |
-| trim_sweep | 3 | 6.2 | 6.5 | 19 |
+| trim | 61 | 0.5 | 0.9 | 29 |
+| trim_sweep | 3 | 3.3 | 3.7 | 10 |
 
-In all 451 CPU-minutes of simulation.
+In all 230 CPU-minutes of simulation.
 <!-- end of run times -->
 
 ## Status
 
-The comparator and its bias are drawn (sar_core) and every bench simulates them from the
-extracted layout; the other blocks are schematics. In the signoff run named above, the whole ADC
-converts within 1 LSB at every corner (dc_codes), power is 1.08 uW at typical, the comparator
-rows and the trimmed offset (0.72 LSB worst of 20 samples at typical, 0.91 LSB at fast) are
-met, and the drawn core passes DRC, LVS and its noise row. That run ended SIGNOFF FAIL on one
-row outside signoff/pending: reference_convert printed 5.7e-14 LSB for four codes that equal
-the reference, because the recorded code came through parameter arithmetic. The deck now rounds
-it (commit 5e41ce7); the codes themselves are unchanged. The whole run took 36.4 minutes on
-eight cores.
+Every row of the specification is built and met in the signoff run named above, which ended
+SIGNOFF PASS on both configurations with every planted fault caught. The comparator and its
+bias are drawn (sar_core) and every bench simulates them from the extracted layout; the other
+blocks are schematics, and every kit cell comes from its own extracted layout. The whole ADC
+converts within 1 LSB at every corner and equals the 2 ns reference, power is 1.08 uW at
+typical, the trim step is 2.49 mV with 36.2 mV of range, the trimmed offset is 0.72 LSB worst
+of 20 samples at typical, and the model reads an SNDR of 54.25 dB or more at slow over 10
+mismatch samples and agrees with the transistors within 1 LSB on every DC code. The clean-clone
+`.ci/run` of that commit took 21.2 minutes on eight cores.
 
-Still open, with their figures and reasons in `signoff/pending`:
-
-- trim_step: 2.52 mV on the extracted core against 2.5 mV (range met at 36.1 mV);
-- a whole-ADC conversion costs about as much CPU time as before, because the comparator's
-  set/reset latch needs a 2 ns step limit while sar_delay's kit cells are simulated from the
-  kit's plain netlist; CI takes 36 minutes against the 30 planned;
-- not built yet: the real-number model (sndr, model_agree), the logic bench and flow, the
-  planted faults and the datasheet.
+Still open, with its figures in `signoff/pending`: a whole-ADC conversion costs 0.6 of its CPU
+time at 58870f6 measured side by side, where review D6 asks for a third. Not met, and printed
+only: the trimmed-offset stretch row (0.5 LSB), which a mean step of at least 2.334 mV (15
+steps reaching 35 mV) rules out.
 
 ## Running it
 
 The project needs the `signoff` command (the sign-off tool installed on the design machines),
 ngspice 45 with libngspice and its Icarus bridge (d_cosim), Yosys with read_slang, Icarus Verilog,
-Magic and KLayout, Python 3 with pytest, and the sky130A kit under `PDK_ROOT`. The main job and
+Magic, KLayout, OpenROAD with OpenROAD-flow-scripts under `FLOW_HOME`, Python 3 with pytest and
+NumPy, and the sky130A kit under `PDK_ROOT`. The main job and
 the tests are:
 
     make signoff    # builds the logic, the core's layout, then `signoff run` on every configuration in signoff/
@@ -171,17 +175,28 @@ Longer runs outside CI, each writing a committed record:
 
     make reference  # whole-ADC codes at a 2 ns step limit, every corner (doc/reference_codes.md)
     make crossings  # each block's shortest bench at the crossings of the ranges (doc/crossings.md)
+    make linearity  # the model's INL and DNL at each corner (doc/model_linearity.md)
+    make plots      # the datasheet's plots in doc/, with their runs in doc/plots.md
     make layout     # the core's GDS in build/layout; make doc/sar_core_layout.png redraws the plot
+    make flow       # the controller through the stock OpenROAD flow in build/flow
+    make logic-bench  # the controller's reset test and its self-checking bench around the model
 
 The production trim of one die on a tester goes through `tools/trim.py`. The `trim` bench runs
 the same procedure on the front end in ngspice (`tools/trim_bench.py`).
+
+The real-number model (model/caudal_sar.sv) runs the RTL controller in Icarus around the
+analog blocks' equations. It reads its parameters from a file that `tools/model_params.py`
+writes from block simulations at the run's corner and mismatch sample; the `model` bench
+(SNDR) and the `convert` bench (model_err_lsb) make their own parameters in every run.
 
 ## Documents
 
 - `doc/design_review.rst`: the design review table and the run that shows each finding closed
 - `doc/failures/`: one note for each design failure met, with its cause and fix
-- `doc/reference_codes.md`, `doc/crossings.md`: the short-step reference and the crossings.
-  The reference's corner runs were made at 7e1ee7b and its kit-cell run at e8746e4, whose inputs
-  differ only in the controller's [[cell]] entry, which the d_cosim decks do not use; since then
-  only the rounding of reference_diff in benches/adc_convert.cir has changed
+- `doc/datasheet.md`: the IP's datasheet, every figure with its source and run
+- `doc/reference_codes.md`, `doc/crossings.md`, `doc/model_linearity.md`, `doc/plots.md`: the
+  short-step reference, the crossings, the model's linearity and the plots' runs. The reference
+  runs were made at 8912896, whose reference inputs equal those of 344ebeb apart from
+  signoff/caudal_sar.toml's bench, row and fault entries (convert became a command bench that
+  runs the same deck and then the model); CI's codes equal the reference
 - `signoff/pending`: every row not met yet and every part not built yet, with its reason

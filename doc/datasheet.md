@@ -1,4 +1,4 @@
-# caudal-sar datasheet (draft)
+# caudal-sar datasheet
 
 caudal-sar is a 9-bit successive-approximation ADC hard macro on SKY130. It converts at
 12.5 kS/s from a 200 kHz clock, 16 clock cycles a conversion, and serves the always-on
@@ -9,14 +9,16 @@ evaluation window, so it draws current only while it decides. A capacitive trim 
 comparator's integration nodes removes its offset, and the trim word is set at production test
 by the procedure described below.
 
-Every figure in this draft names its source: the real-number model, a schematic simulation, or a
-simulation of the extracted layout. The comparator with its trim array and bias mirror
-(sar_core) is drawn; in the whole-ADC and front-end benches it is simulated from its extracted
-layout, while the switch, the DAC and the window timer are simulated from their schematics.
-In the whole-ADC correctness benches (`function`, `convert`) the controller runs as
-its synthesised netlist in Icarus through d_cosim, driving the analog blocks through kit-cell
-drivers; in the power benches (`power`, `pd_current`) it is simulated as kit-cell transistors,
-each cell from its extracted layout. Figures not yet measured are marked so.
+Every figure names its source (the real-number model, a schematic simulation, or a simulation
+of the extracted layout) and the run that made it. Unless a line says otherwise, the run is
+`signoff run signoff/caudal_sar.toml` of the clean-clone CI run at commit 344ebeb
+(2026-12-25), which ended SIGNOFF PASS. The comparator with its trim array and bias mirror
+(sar_core) is drawn, and every bench simulates it from its extracted layout; the switch, the
+DAC and the window timer are simulated from their schematics, and every kit cell from its own
+extracted layout. In the whole-ADC correctness benches (`function`, `convert`) the controller
+runs as its synthesised netlist in Icarus through d_cosim, driving the analog blocks through
+kit-cell drivers; in the power benches (`power`, `pd_current`) it is simulated as kit-cell
+transistors.
 
 ## Ports
 
@@ -71,14 +73,35 @@ The zero moves by -0.25 V per volt of supply (-250 mV/V), and the gain follows t
 so a reading in volts needs the supply's value. Codes 32 to 480 lie inside 0 to VDD/2 at every
 supply.
 
-## Linearity
+## Linearity and dynamic range
 
-The real-number model, with each corner's parameters from block simulations without mismatch,
-gives a DNL within -0.25 to +0.15 LSB and an INL within -0.24 to +0.27 LSB at the three corners,
-with no missing code (`make linearity`, model; doc/model_linearity.png). The same model's SNDR
-for the 1019/2048 tone at the slow corner without mismatch is 54.7 dB (doc/model_spectrum.png).
-These are model figures from a tree whose model was not yet committed; the specification's SNDR
-row, on 10 mismatch samples, is not measured yet.
+The specification's SNDR row is judged on the real-number model (model/caudal_sar.sv), whose
+parameters come from block simulations made by the `model` bench itself at the corner and
+mismatch sample being judged: the switch's Ron against input level, each bit's weight on the
+top plate, the front end's trip point at the trim word, the comparator's noise from .noise,
+its decision time and the blocks' energies. Comparator noise in the model is a .noise estimate,
+drawn afresh for each decision from a seeded Gaussian.
+
+| Figure | Value | Source |
+|---|---|---|
+| SNDR, coherent 1019/2048 tone, 2048 samples, slow, 10 mismatch samples | 54.25 to 54.59 dB (at least 49) | model |
+| ENOB at slow, same record | 8.72 bits or more | model |
+| SNDR at typical without mismatch | 54.81 dB | model |
+| Model against transistors on the eight DC codes at every corner | at most 1 LSB | model and transistors |
+| Bit weights at typical, bit 8 to bit 0 | 256.15, 127.96, 64.08, 32.03, 16.01, 8.01, 4.00, 2.00, 1.00 LSB | DAC schematic with sar_core extracted |
+| Comparator noise in the model at typical | 110 uV rms (.noise estimate) | sar_core extracted |
+
+The model's INL and DNL over every code at each corner, without mismatch (`make linearity` at
+344ebeb, doc/model_linearity.md), have no missing code:
+
+| Corner | DNL (LSB) | INL (LSB) | Source |
+|---|---|---|---|
+| typical | -0.35 to +0.15 | -0.15 to +0.40 | model |
+| slow | -0.25 to +0.15 | -0.17 to +0.33 | model |
+| fast | -0.30 to +0.20 | -0.18 to +0.37 | model |
+
+The transfer and DNL are plotted in doc/model_linearity.png and the SNDR record's spectrum at
+slow without mismatch (54.34 dB) in doc/model_spectrum.png; doc/plots.md names the runs.
 
 ## Conversion timing
 
@@ -86,9 +109,14 @@ A conversion takes 16 clock cycles (80 us at 200 kHz). Cycles 0 to 3 sample the 
 register at mid-code, bit 8 is decided in cycle 4 and bit 0 in cycle 12, the result is loaded
 into code8..code0 with done = 1 in cycle 13, and cycles 14 and 15 are idle. Start is examined
 at the clock edge that ends cycle 15, so start held high gives exactly one conversion every
-80 us (12.5 kS/s). After pd falls the clock gate opens at the third rising clock edge; in the
-`function` bench (typical, pd released at 0.2 us) the first conversion starts at 10.5 us and
-converts code 341 correctly.
+80 us (12.5 kS/s); the `power` bench read 80 us between two conversions. After pd falls the
+clock gate opens at the third rising clock edge; in the `function` bench, with pd released at
+0.2 us and the clock's first rise at 0.5 us, the first conversion starts at 10.5 us.
+
+Each decision's window opens on the clock's fall: the comparator's supply is switched on for a
+precharge, then it evaluates until the window timer ends the window, at least 300 ns before the
+next rising edge. The comparator resolves 0.9 mV beyond its trip point with at least 392 ns of
+the window to spare at every corner (fast is the least, sar_core extracted).
 
 ## Offset trim
 
@@ -110,9 +138,9 @@ end.
    read after that decision.
 3. With vin = vref, search the word: each word's decision is the majority of three reads, and
    the search finds the lowest word whose decision is 1.
-4. Measure the trip points of that word and the one below it by bisecting vin (20 uV
-   resolution). They must lie on either side of vref and 0.5 to 2 nominal steps (2.43 mV)
-   apart; otherwise the search is repeated once over the whole range.
+4. Measure the trip points of that word and the one below it by bisecting vin. Both ends of
+   each bracket are read, the two trip points must lie on either side of vref, and they must be
+   0.5 to 2 nominal steps apart; otherwise the search is repeated once over the whole range.
 5. Keep the word of the two whose trip point lies nearer vref, and report the word and the
    residual.
 
@@ -122,21 +150,20 @@ when the bracket check fails twice, or when a reading is missing or is not a dec
 
 ### Trim figures
 
-| Figure | Value | Source | Run |
-|---|---|---|---|
-| Largest step between adjacent words, typical | 2.52 mV (limit 2.5 mV, not met) | sar_core extracted, front end schematic | `signoff run` at e8746e4 |
-| Shift reached at both ends, the smaller side, typical | 36.1 mV | sar_core extracted, front end schematic | `signoff run` at e8746e4 |
-| Largest step at slow and fast | 2.11 to 3.05 mV | sar_core extracted, front end schematic | `signoff run` at e8746e4 |
-| Untrimmed offset, sigma of 20 mismatch samples | 1.26 mV | sar_core extracted, front end schematic | `signoff run` at e8746e4 |
-| Trimmed offset, worst of 20 samples at 1.8 V, 27 C | 0.72 LSB | sar_core extracted, front end schematic | `signoff run` at e8746e4 |
-| Offset at word 0 without mismatch (the drawn core's systematic offset), typical | -4.69 mV | sar_core extracted, front end schematic | `signoff sim ... trim_sweep --corner typical --samples 0` at c79a6fc |
-| Offset at word -2, the nominal trim word, without mismatch, typical | +0.08 mV | sar_core extracted, front end schematic | same |
+| Figure | Value | Source |
+|---|---|---|
+| Largest step between adjacent words, typical | 2.486 mV (at most 2.5) | sar_core extracted, front end schematic |
+| Shift reached at both ends, the smaller side, typical | 36.17 mV (at least 35) | same |
+| Largest step at slow and fast, printed | 2.09 to 2.96 mV | same |
+| Untrimmed offset, sigma of 20 mismatch samples | 1.32 mV | same |
+| Trimmed offset, worst of 20 samples at 1.8 V and 27 C | 0.72 LSB (at most 1) | same |
+| Offset at word 0 without mismatch (the drawn core's systematic offset), typical | -4.67 mV | same |
+| Offset at word -2, the nominal trim word, without mismatch, typical | +0.10 mV | same |
+| Word that the procedure picks for the nominal die | -2, equal to the whole-ADC benches' | same |
 
-The offset is the input's trip point minus vref. The drawn core trips 4.69 mV below vref at
-word 0 with no mismatch, so the nominal die trims to word -2; the whole-ADC benches run at that
-word. The offset against the trim word is plotted in doc/trim_sweep.png (`make plots`, from the
-same run at c79a6fc; sources in doc/plots.md). The sweep there reads a largest step of 2.52 mV,
-between words -9 and -8.
+The offset is the input's trip point minus vref. The drawn core trips 4.67 mV below vref at
+word 0 with no mismatch, so the nominal die trims to word -2. The offset against the trim word
+is plotted in doc/trim_sweep.png.
 
 ### Drift of the trim with temperature
 
@@ -144,61 +171,93 @@ The trim elements correct the offset in proportion to the input pair's Id/gm, wh
 inversion grows with absolute temperature. A die trimmed at 27 C is therefore over-corrected
 when hot and under-corrected when cold. At 70 C it is left with about 0.14 times its untrimmed
 offset, of the opposite sign, and at 0 C with about 0.09 times, of the same sign (from the
-ratio of absolute temperatures, 343 K and 273 K against 300 K). With the untrimmed sigma of 1.26 mV, a 3-sigma die (3.8 mV) drifts by about 0.5 mV
-(0.3 LSB) at 70 C.
+ratio of absolute temperatures, 343 K and 273 K against 300 K). With the untrimmed sigma of
+1.32 mV, a 3-sigma die (4.0 mV) drifts by about 0.55 mV (0.3 LSB) at 70 C.
 
 The `trim` bench trims each of 20 mismatch samples at 1.8 V and 27 C and then measures the
 offset at the slow corner (1.62 V, 0 C) and the fast corner (1.98 V, 70 C). The largest offset
-of those dies was 0.91 LSB, at the fast corner (sar_core extracted, front end schematic,
-`signoff run` at e8746e4). This includes the process and supply shift of the trip point as well
-as the temperature drift.
+of those dies was 0.92 LSB, at the fast corner (sar_core extracted, front end schematic). It
+includes the process and supply shift of the trip point as well as the temperature drift.
 
 ## Power
 
-| Figure | Value | Source | Run |
-|---|---|---|---|
-| Average power at 12.5 kS/s, typical | 1.08 uW | whole ADC on transistors: sar_core extracted, controller as kit cells, other blocks schematic | `signoff run` at e8746e4 |
-| Current in power-down with the clock running, I(vdd) + I(ibias pin), typical | 14.4 nA | same | `signoff run` at e8746e4 |
-| Same, fast corner (1.98 V, 70 C) | 82.3 nA | same | `signoff run` at e8746e4 |
-| Power split by block | not measured yet | model | |
+| Figure | Value | Source |
+|---|---|---|
+| Average power at 12.5 kS/s, typical | 1.08 uW (at most 3; stretch 1.5) | whole ADC on transistors: sar_core extracted, controller as kit cells, other blocks schematic |
+| Comparator average current gated, over the same comparator held on, typical | 0.193 | sar_core extracted |
+| Analog blocks' energy per conversion, typical (bias, comparator and window, DAC drivers) | 43.9 pJ | model, from block simulations |
+| Current in power-down with the clock running, I(vdd) + I(ibias pin), typical | 14.4 nA (at most 20) | whole ADC on transistors |
+| Same, fast corner (1.98 V, 70 C) | 82.3 nA | same |
 
 Power is VDD times the mean of I(vdd) plus the ibias pin current, over one conversion after a
 settling one, with start held high. In power-down the clock gate stops every register and the
 window timer, the ibias pin is opened and nbias is pulled to ground, so the remaining current is
 leakage; it rises about six-fold at the fast corner.
 
+The analog blocks' share, split by block from the model's block simulations at typical
+(doc/power_split.png, `make linearity` and `make plots` at 344ebeb), is 549 nW of the 1.08 uW:
+
+| Block | Energy per conversion | Power at 12.5 kS/s | Source |
+|---|---|---|---|
+| DAC drivers (mean over the SNDR record's conversions) | 21.6 pJ | 270 nW | model |
+| Comparator and window timer (9 decisions) | 14.4 pJ | 180 nW | model |
+| Bias pin (vdd times the nominal 50 nA) | 7.2 pJ | 90 nW | model |
+| Static, other | 0.7 pJ | 9 nW | model |
+
+The rest of the power bench's 1.08 uW, about 0.53 uW, is the controller and what the model
+leaves out (switch leakage, crowbar on slow edges); that difference sets a model figure against
+a transistor one and is an estimate.
+
+## Controller
+
+The conversion control (rtl/sar_ctrl.sv) is synthesised onto sky130_fd_sc_hd by the Makefile.
+
+| Figure | Value | Source |
+|---|---|---|
+| Self-checking bench around the model: failures (ramp, seeded random inputs, 80 us period with start held high, pd and start mid-conversion) | 0 | RTL in Icarus with the model |
+| Unknown outputs after pd, from an unknown start with the clock running | 0 | synthesised netlist with the kit's cell models in Icarus |
+| Routing violations after the stock OpenROAD flow | 0 | routed layout |
+| Worst setup and hold slack, slow library (ss, 1.60 V, -40 C), 5 % derate | 0.593 ns | routed layout, extracted parasitics |
+| Worst setup and hold slack, fast library (ff, 1.95 V, -40 C), 5 % derate | 0.106 ns | same |
+
+The kit's libraries stop at 1.60 V (slow) and 1.95 V (fast), so the flow's corners lie just
+outside the specification's 1.62 V and inside its 1.98 V. The routed controller is 60 x 60 um
+(doc/sar_ctrl_layout.png). The flow synthesises the RTL itself and adds clock, port and hold
+buffers; the transistor benches simulate the Makefile's own synthesis.
+
 ## Results
 
-Every row of the specification, with its figure, source and run. "Extracted" means sar_core
-simulated from its extracted layout; the switch, the DAC and the window timer stay schematics
-in every bench, and the controller is simulated as described above. The runs are
-`signoff run signoff/caudal_sar.toml` at commit e8746e4 and `signoff run signoff/sar_core.toml`
-at commit 5e41ce7, both on 2026-12-25.
+Every row of the specification, with its figure and source, from the run named at the top.
+"Extracted" means sar_core simulated from its extracted layout; the switch, the DAC and the
+window timer stay schematics in every bench.
 
-| Row | Limit | Value | Where | Source | Run |
-|---|---|---|---|---|---|
-| Whole ADC converts code 341 after pd release, typical | at most 1 LSB | 0 LSB | typical | transistors, sar_core extracted, controller in Icarus | e8746e4 |
-| Eight DC conversions, codes 32 to 480, after trim | at most 2 LSB | 1 LSB | slow, code 32 | transistors, sar_core extracted, controller in Icarus | e8746e4 |
-| Average power at 12.5 kS/s, typical | at most 3 uW | 1.08 uW | typical | transistors, sar_core extracted | e8746e4 |
-| Average power, stretch | at most 1.5 uW | 1.08 uW | typical | transistors, sar_core extracted | e8746e4 |
-| Comparator current with gating over the same comparator held on, typical | at most 0.5 | 0.194 | typical | sar_core extracted | e8746e4 |
-| Comparator resolves 0.9 mV within the evaluation window (slack) | at least 0 ns | 400 ns | fast | sar_core extracted | e8746e4 |
-| Comparator input-referred noise, .noise estimate | at most 600 uV | 142 uV | fast | sar_core extracted | e8746e4 |
-| Comparator noise of the drawn core alone, .noise estimate | at most 600 uV | 143 uV | fast | extracted | 5e41ce7 |
-| Largest trim step, typical | at most 2.5 mV | 2.52 mV (not met) | typical | sar_core extracted | e8746e4 |
-| Trim range, the smaller side, typical | at least 35 mV | 36.1 mV | typical | sar_core extracted | e8746e4 |
-| Trim step at slow and fast, printed | none | 2.11 to 3.05 mV | slow, fast | sar_core extracted | e8746e4 |
-| Offset after trim, 20 samples at the trim condition | at most 1 LSB | 0.72 LSB | typical, sample 6 | sar_core extracted | e8746e4 |
-| Offset after trim, stretch | at most 0.5 LSB | 0.72 LSB (not met) | typical, sample 6 | sar_core extracted | e8746e4 |
-| Untrimmed offset sigma, 20 samples, printed | none | 1.26 mV | typical | sar_core extracted | e8746e4 |
-| Offset at slow and fast of dies trimmed at 1.8 V, 27 C, printed | none | 0.91 LSB largest | fast | sar_core extracted | e8746e4 |
-| SNDR, 1019/2048 tone, 2048 samples, slow, with mismatch | at least 49 dB | not measured yet | | model | |
-| Model against transistors on the eight DC codes | at most 1 LSB | not measured yet | | model and transistors | |
-| Controller's self-checking bench around the model: failures | 0 | not measured yet | | model | |
-| Unknown outputs after reset, Icarus | 0 | not measured yet | | RTL | |
-| Controller through the OpenROAD flow: routing violations | 0 | not measured yet | | routed layout | |
-| Controller worst slack, slow library, 5 % derate | at least 0 ns | not measured yet | | routed layout | |
-| Controller worst slack, fast library, 5 % derate | at least 0 ns | not measured yet | | routed layout | |
+| Row | Limit | Value | Where | Source |
+|---|---|---|---|---|
+| Whole ADC converts code 341 after pd release, typical | at most 1 LSB | 0 LSB | typical | transistors, sar_core extracted, controller in Icarus |
+| Eight DC conversions, codes 32 to 480, after trim | at most 2 LSB | 1 LSB | slow, code 32 | transistors, sar_core extracted, controller in Icarus |
+| Average power at 12.5 kS/s, typical | at most 3 uW | 1.08 uW | typical | transistors, sar_core extracted |
+| Average power, stretch | at most 1.5 uW | 1.08 uW | typical | transistors, sar_core extracted |
+| Comparator current with gating over the same comparator held on, typical | at most 0.5 | 0.193 | typical | sar_core extracted |
+| Comparator resolves 0.9 mV within the evaluation window (slack) | at least 0 ns | 392 ns | fast | sar_core extracted |
+| Comparator input-referred noise, .noise estimate | at most 600 uV | 143 uV | fast | sar_core extracted |
+| Comparator noise of the drawn core alone, .noise estimate | at most 600 uV | 143 uV | fast | extracted (`signoff run signoff/sar_core.toml`, same commit) |
+| Largest trim step, typical | at most 2.5 mV | 2.486 mV | typical | sar_core extracted |
+| Trim range, the smaller side, typical | at least 35 mV | 36.17 mV | typical | sar_core extracted |
+| Trim step at slow and fast, printed | none | 2.09 to 2.96 mV | slow, fast | sar_core extracted |
+| Offset after trim, 20 samples at the trim condition | at most 1 LSB | 0.72 LSB | typical, sample 6 | sar_core extracted |
+| Offset after trim, stretch | at most 0.5 LSB | 0.72 LSB (not met) | typical, sample 6 | sar_core extracted |
+| Untrimmed offset sigma, 20 samples, printed | none | 1.32 mV | typical | sar_core extracted |
+| Offset at slow and fast of dies trimmed at 1.8 V, 27 C, printed | none | 0.92 LSB largest | fast | sar_core extracted |
+| SNDR, 1019/2048 tone, 2048 samples, slow, with mismatch | at least 49 dB | 54.25 dB | slow, sample 9 | model |
+| Model against transistors on the eight DC codes | at most 1 LSB | 1 LSB | slow, code 64 | model and transistors |
+| Controller's self-checking bench around the model: failures | 0 | 0 | | RTL and model |
+| Unknown outputs after reset, Icarus | 0 | 0 | | synthesised netlist |
+| Controller through the OpenROAD flow: routing violations | 0 | 0 | | routed layout |
+| Controller worst slack, slow library, 5 % derate | at least 0 ns | 0.593 ns | | routed layout |
+| Controller worst slack, fast library, 5 % derate | at least 0 ns | 0.106 ns | | routed layout |
+
+The stretch trimmed-offset row is not met: 15 steps must reach 35 mV, so the mean step is at
+least 2.334 mV, and a die can be left about half a step (1.17 mV, 0.66 LSB) from vref.
 
 The project's own rows, from the same run:
 
@@ -208,6 +267,9 @@ The project's own rows, from the same run:
 | Sampling switch off-leakage onto the top plate | at most 150 pA | 5.4 pA | fast | schematic |
 | Current in power-down with the clock running, typical | at most 20 nA | 14.4 nA | typical | sar_core extracted |
 | Same, fast corner, printed | none | 82.3 nA | fast | sar_core extracted |
+| Codes equal to the 2 ns reference (doc/reference_codes.md) | 0 LSB | 0 LSB | every corner | sar_core extracted |
+| SNDR at typical without mismatch | at least 49 dB | 54.81 dB | typical | model |
+| Nominal die's trim word against the whole-ADC benches' word | 0 | 0 | typical | sar_core extracted |
 
 ## Plots
 
@@ -219,16 +281,14 @@ doc/plots.md.
 | doc/trim_sweep.png | offset and step against trim word, typical | sar_core extracted, front end schematic |
 | doc/model_linearity.png | transfer at the three corners and DNL against code | model |
 | doc/model_spectrum.png | output spectrum of the SNDR record, slow corner without mismatch | model |
+| doc/power_split.png | energy per conversion of the analog blocks, typical | model, from block simulations |
 | doc/sar_core_layout.png | drawn core | layout |
-| doc/sar_ctrl_layout.png | controller after the OpenROAD flow | routed layout (the flow's own plot) |
-
-The power split by block is not plotted yet: the model prints only the total energy per
-conversion.
+| doc/sar_ctrl_layout.png | controller after the OpenROAD flow | routed layout |
 
 ## Layout
 
-The drawn core (comparator, trim array and bias mirror) is shown in doc/sar_core_layout.png.
-Its input pair is common-centroid with dummies, the trim elements are mirrored about the pair's
-axis, and the bias diode stands among the ten tail units. The core passes the kit's DRC and
-LVS (`signoff run signoff/sar_core.toml` at 5e41ce7, and `--only drc,lvs` on the tree at
-c79a6fc).
+The drawn core (comparator, trim array and bias mirror, 10,259 um2) is shown in
+doc/sar_core_layout.png. Its input pair is common-centroid with dummies, the trim elements are
+mirrored about the pair's axis, and the bias diode stands among the ten tail units. It passes
+the kit's DRC and LVS and is extracted with its capacitances (`signoff run
+signoff/sar_core.toml` at 344ebeb, SIGNOFF PASS).
