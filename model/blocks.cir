@@ -18,7 +18,8 @@ Vdd_delay vdd_delay 0 {vdd}
 Vdd_tb vdd_tb 0 {vdd}
 
 * BIAS SOURCE
-* A PMOS mirror output from vdd, as the host chip supplies it; Vibias reads the pin current.
+* A PMOS mirror output from vdd, as the host chip supplies it (long L for a high output
+* resistance); Vibias reads the pin current.
 Iref pdiode 0 {ibias}
 XMref pdiode pdiode vdd_tb vdd_tb sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMout ibias_src pdiode vdd_tb vdd_tb sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -92,7 +93,8 @@ Vpd pd 0 0
 
 * LOADS AND WIRES
 * dec drives nine gate inputs of the controller and the test-pin buffer; wire estimates as in
-* spice/caudal_sar.spice.
+* spice/caudal_sar.spice for the nets between blocks. clk and en come straight from the
+* fixture's kit buffers here, without the macro's 10 fF and 6 fF estimates on gclk and en.
 Xldec1 dec 0 0 vdd_tb vdd_tb ldec1 sky130_fd_sc_hd__inv_1
 Xldec2 dec 0 0 vdd_tb vdd_tb ldec2 sky130_fd_sc_hd__inv_1
 Xldec3 dec 0 0 vdd_tb vdd_tb ldec3 sky130_fd_sc_hd__inv_1

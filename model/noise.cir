@@ -11,16 +11,19 @@
 Vdd_pre vdd_pre 0 {vdd}
 Vdd_tb vdd_tb 0 {vdd}
 Iref_pre pdiode_pre 0 {ibias}
+* the host's PMOS mirror, as in benches/adc_fixture.cir; long L for a high output resistance
 XMref_pre pdiode_pre pdiode_pre vdd_tb vdd_tb sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMout_pre ibias_pre pdiode_pre vdd_tb vdd_tb sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * INPUTS
 Vp_pre p_src 0 {vref}
 Rp_pre p_src p_node {rsrc}
+* about 20 pF, the top plate's array and shunt as the input pair sees them
 XCp_pre p_node 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 Vnoise p_node inp_pre dc 0 ac 1
 Vn_pre n_src 0 {vref}
 Rn_pre n_src inn_pre {rsrc}
+* about 2.1 pF, C_ref of spice/caudal_sar.spice
 XCn_pre inn_pre 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 
 * CORE

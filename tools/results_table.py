@@ -61,8 +61,11 @@ def replace(text, begin, end, new):
 
 SOURCES = ("sar_core (the comparator with its trim array and the bias mirror) is simulated from "
            "its extracted layout in every bench; the switch, the DAC, the window timer and the "
-           "logic from their schematics. signoff's status reads 'on the schematic' for a bench "
-           "in which any block is a schematic.")
+           "logic from their schematics, and every kit cell from its own extracted layout. The "
+           "SNDR rows are figures of the real-number model, whose parameters come from block "
+           "simulations of those netlists in the same run; the logic rows come from Icarus and "
+           "the flow rows from the routed controller. signoff's status reads 'on the schematic' "
+           "for a bench in which any block is a schematic.")
 
 
 def results_table(run_dir):

@@ -68,7 +68,7 @@ with vref = 0.45 V from the host. The zero therefore moves with the supply: 0 V 
 ## Results
 
 <!-- results: written by tools/results_table.py -->
-From `signoff run signoff/caudal_sar.toml` at commit 344ebeb, 2026-12-25: verdict SIGNOFF PASS. sar_core (the comparator with its trim array and the bias mirror) is simulated from its extracted layout in every bench; the switch, the DAC, the window timer and the logic from their schematics. signoff's status reads 'on the schematic' for a bench in which any block is a schematic. Rows that are not met stand in signoff/pending with their reasons.
+From `signoff run signoff/caudal_sar.toml` at commit 344ebeb, 2026-12-25: verdict SIGNOFF PASS. sar_core (the comparator with its trim array and the bias mirror) is simulated from its extracted layout in every bench; the switch, the DAC, the window timer and the logic from their schematics, and every kit cell from its own extracted layout. The SNDR rows are figures of the real-number model, whose parameters come from block simulations of those netlists in the same run; the logic rows come from Icarus and the flow rows from the routed controller. signoff's status reads 'on the schematic' for a bench in which any block is a schematic. Rows that are not met stand in signoff/pending with their reasons.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -147,8 +147,9 @@ of 20 samples at typical, and the model reads an SNDR of 54.25 dB or more at slo
 mismatch samples and agrees with the transistors within 1 LSB on every DC code. The clean-clone
 `.ci/run` of that commit took 21.2 minutes on eight cores.
 
-Still open, with its figures in `signoff/pending`: a whole-ADC conversion costs 0.6 of its CPU
-time at 58870f6 measured side by side, where review D6 asks for a third. Not met, and printed
+Still open, with the figures in `signoff/pending`: a whole-ADC conversion costs 0.6 of its CPU
+time at 58870f6 measured side by side, where review D6 asks for a third; and the transistor
+benches still simulate the Makefile's netlist of the controller, not the routed one. Not met, and printed
 only: the trimmed-offset stretch row (0.5 LSB), which a mean step of at least 2.334 mV (15
 steps reaching 35 mV) rules out.
 
