@@ -54,8 +54,9 @@ Xff clk dec 0 0 vdd_logic vdd_logic flop_q sky130_fd_sc_hd__dfxtp_1
 * Long steps across the fast le and gate_n edges upset the output latch, so trtol = 1,
 * reltol = 1e-4 and a 0.1 fF shunt on every node, as in the whole-ADC decks, and every
 * transient runs at a 5 ns step limit (doc/failures/cmp-sr-latch-numerical-flip.md). Bypass
-* skips the evaluation of devices whose terminals did not move, most of them in the trim decoder.
-.options klu method=gear trtol=1 reltol=1e-4 cshunt=1e-16 bypass=1
+* stays off: it can land the output latch on the wrong state as le closes
+* (doc/failures/whole-adc-bypass-latch.md).
+.options klu method=gear trtol=1 reltol=1e-4 cshunt=1e-16 bypass=0
 .save v(vdd_cmp) v(inn) v(dec) v(clk) v(flop_q) v(rst_n) v(gate_n) v(latch_enable) v(xcore.xcmp_latch_p) v(xcore.xcmp_latch_n)
 + v(xcore.xcmp_out_p) v(xcore.xcmp_out_n)
 

@@ -6,9 +6,9 @@
 * pins.
 
 * SIMULATOR
-* KLU takes about a fifth off each read; the front end runs no .noise. Bypass skips the
-* evaluation of devices whose terminals did not move (the trim decoder's), a third of a sweep.
-.options klu bypass=1
+* KLU takes about a fifth off each read; the front end runs no .noise. Bypass stays off, since
+* the output latch closes in every read (doc/failures/whole-adc-bypass-latch.md).
+.options klu bypass=0
 
 * SUPPLIES
 Vdd_fe vdd_fe 0 {vdd}

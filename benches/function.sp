@@ -19,10 +19,10 @@ caudal_sar function: one conversion at code 341 after power-down release, typica
 * Step limit 20 ns; the reference runs (make reference) take the same deck at 2 ns. With the
 * default reltol one long step flipped the comparator's set/reset latch while the window
 * timer's hold ramp switched (doc/failures/cmp-output-latch-long-step.md), so reltol is 1e-4
-* with a 0.1 fF node shunt, as in the other whole-ADC decks. Bypass skips the evaluation of
-* devices whose terminals did not move, most of them in the trim decoder.
+* with a 0.1 fF node shunt, as in the other whole-ADC decks. Bypass stays off: it can land the
+* output latch on the wrong state as le closes (doc/failures/whole-adc-bypass-latch.md).
 .param tmax=20n
-.options klu reltol=1e-4 cshunt=1e-16 bypass=1
+.options klu reltol=1e-4 cshunt=1e-16 bypass=0
 
 * MACRO
 * The controller runs in Icarus (benches/adc_cosim.cir): kit flip-flops at transistor level

@@ -18,8 +18,9 @@ caudal_sar power: start held high, one settling conversion and one measured, 12.
 * The kit's flip-flops and latches have almost no capacitance on their internal nodes, and in
 * a long step across another block's fast edge they can flip. reltol 1e-4 and a 0.1 fF shunt
 * on every node (cshunt) keep them; the shunt is far below any real node's capacitance.
-* Bypass skips the evaluation of devices whose terminals did not move.
-.options reltol=1e-4 klu cshunt=1e-16 bypass=1
+* Bypass stays off: it can land the output latch on the wrong state as le closes
+* (doc/failures/whole-adc-bypass-latch.md).
+.options reltol=1e-4 klu cshunt=1e-16 bypass=0
 
 * MACRO
 * The controller as kit cells at transistor level, so that its energy is counted.
