@@ -72,27 +72,44 @@ CLEAN += $(BUILD)/sar_ctrl.json $(BUILD)/sar_ctrl.log $(BUILD)/sar_logic.spice \
 reference: logic layout
 	$(PYTHON) tools/reference.py run --jobs 2
 
+# TRANSITIONS
+# The inputs at which 32 turns 33, 127 turns 128, 255 turns 256 and 480 turns 481, by
+# bisection to 1/16 LSB at typical: on the transistors (the convert deck through signoff sim,
+# one conversion a step, TRANSITION_JOBS at once, 2 or 4) and on the model with the model
+# bench's parameters at the same corner. Writes doc/transitions.md, the data in
+# build/transitions/. About 24 conversions, outside CI; exits non-zero on a miss.
+# TRANSITION_ARGS passes more options (tools/transitions.py --help).
+TRANSITION_JOBS ?= 2
+
+.PHONY: transitions
+transitions: logic netlists layout
+	$(PYTHON) tools/transitions.py --jobs $(TRANSITION_JOBS) $(TRANSITION_ARGS)
+
 # GENERATED NETLISTS
 # The DAC and the comparator's trim array are typed out by scripts; the committed text must match.
 # Every kit cell in a netlist or deck is simulated from its extracted layout.
-netlists: logic
+netlists: logic $(BUILD)/caudal_sar_split.spice
 	$(PYTHON) tools/gen_dac.py --check
 	$(PYTHON) tools/gen_cmp_trim.py spice/sar_cmp.spice --check
 	$(PYTHON) tools/kit_cells.py signoff/caudal_sar.toml spice/*.spice benches/*.sp benches/*.cir \
 		$(BUILD)/sar_logic.spice
+
+# The power deck's copy of the top level, each block on its own supply branch.
+$(BUILD)/caudal_sar_split.spice: spice/caudal_sar.spice tools/split_supplies.py | $(BUILD)
+	$(PYTHON) tools/split_supplies.py $< $@
+
+CLEAN += $(BUILD)/caudal_sar_split.spice
 
 # TESTS
 test: logic netlists
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
 # SIGN-OFF
-# Every configuration in signoff/, whole, each run even when another fails. The verdict is the
-# last line of each run.
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-
+# Every configuration in signoff/, whole and at once, the longest first, each run even when
+# another fails (tools/signoff_all.sh). The verdict is the last line of each run's log.
 signoff: logic netlists layout
 	@echo "Open items (signoff/pending):"; cat signoff/pending; echo
-	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
+	tools/signoff_all.sh
 
 check: test signoff
 
@@ -123,6 +140,42 @@ doc/sar_core_layout.png: $(CORE_GDS) layout/plot_layout.py
 	$(KLAYOUT_PY) layout/plot_layout.py $< $@ 700
 
 CLEAN += $(CORE_GDS) $(BUILD)/layout/sar_core.log
+
+# The sampling switch, drawn by coordinates in layout/sar_switch.tcl.
+# make doc/sar_switch_layout.png after a layout change.
+SWITCH_GDS := $(BUILD)/layout/sar_switch.gds
+
+layout: $(SWITCH_GDS)
+
+$(SWITCH_GDS): layout/sar_switch.tcl
+	@mkdir -p $(BUILD)/layout; rm -f $@
+	$(MAGIC) -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+		layout/sar_switch.tcl < /dev/null > $(BUILD)/layout/sar_switch.log 2>&1 \
+		|| { tail -20 $(BUILD)/layout/sar_switch.log; exit 1; }
+	@grep -q "^sar_switch: " $(BUILD)/layout/sar_switch.log || { tail -20 $(BUILD)/layout/sar_switch.log; exit 1; }
+
+doc/sar_switch_layout.png: $(SWITCH_GDS) layout/plot_layout.py
+	$(KLAYOUT_PY) layout/plot_layout.py $< $@ 300
+
+CLEAN += $(SWITCH_GDS) $(BUILD)/layout/sar_switch.log
+
+# The DAC: binary array, ring, shunt strips and drivers drawn by coordinates in layout/sar_dac.tcl.
+# make doc/sar_dac_layout.png after a layout change.
+DAC_GDS := $(BUILD)/layout/sar_dac.gds
+
+layout: $(DAC_GDS)
+
+$(DAC_GDS): layout/sar_dac.tcl
+	@mkdir -p $(BUILD)/layout; rm -f $@
+	$(MAGIC) -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+		layout/sar_dac.tcl < /dev/null > $(BUILD)/layout/sar_dac.log 2>&1 \
+		|| { tail -20 $(BUILD)/layout/sar_dac.log; exit 1; }
+	@grep -q "^sar_dac: " $(BUILD)/layout/sar_dac.log || { tail -20 $(BUILD)/layout/sar_dac.log; exit 1; }
+
+doc/sar_dac_layout.png: $(DAC_GDS) layout/plot_layout.py
+	$(KLAYOUT_PY) layout/plot_layout.py $< $@ 500
+
+CLEAN += $(DAC_GDS) $(BUILD)/layout/sar_dac.log
 
 # PLOTS
 # Datasheet plots in doc/ and their sources in doc/plots.md, outside CI: the trim sweep at

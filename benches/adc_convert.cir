@@ -13,7 +13,7 @@
 
 .control
 set step_limit = $&tmax_c
-tran 5n 77u 0 $step_limit
+tran 5n 87u 0 $step_limit
 let tmax_ns = tmax_c*1e9
 echo "tmax_ns = $&tmax_ns"
 let half = vdd_c/2
@@ -82,4 +82,6 @@ if nle = 9
 else
   echo "decisions: le fell $&nle times before the read, not 9"
 end
+* RUN TIME
+shell python3 $ROOT/tools/run_cpu.py --ancestor ngspice
 .endc

@@ -14,13 +14,11 @@ Xdelay vdd vss gclk en nbias gate_n rst_n le sar_delay
 
 * CONVERSION CONTROL
 * Input loads: one kit inverter for each gate input that the pin drives in the synthesised
-* netlist (clk 3, start 3, pd 1, dec 9).
+* netlist (clk 3, start 1, pd 1, dec 9).
 Xlclk1 clk vss vss vdd vdd lclk1 sky130_fd_sc_hd__inv_1
 Xlclk2 clk vss vss vdd vdd lclk2 sky130_fd_sc_hd__inv_1
 Xlclk3 clk vss vss vdd vdd lclk3 sky130_fd_sc_hd__inv_1
 Xlstart1 start vss vss vdd vdd lstart1 sky130_fd_sc_hd__inv_1
-Xlstart2 start vss vss vdd vdd lstart2 sky130_fd_sc_hd__inv_1
-Xlstart3 start vss vss vdd vdd lstart3 sky130_fd_sc_hd__inv_1
 Xlpd pd vss vss vdd vdd lpd sky130_fd_sc_hd__inv_1
 Xldec1 dec vss vss vdd vdd ldec1 sky130_fd_sc_hd__inv_1
 Xldec2 dec vss vss vdd vdd ldec2 sky130_fd_sc_hd__inv_1

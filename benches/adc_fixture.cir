@@ -23,8 +23,9 @@ Rvref vref_src vref {rsrc}
 
 * DIGITAL DRIVERS
 * Clock rises at 0.5 us and every period after; the kit buffers give real edges. After pd
-* falls, the clock gate opens at the third rising edge, so a conversion starts at 10.5 us
-* and done rises at 75.5 us.
+* falls, the clock gate opens at the third rising edge (10.5 us), and start, held high, passes
+* its two flip-flops on the next two, so a conversion starts at 20.5 us and done rises at
+* 85.5 us.
 Vclk clk_src 0 pulse(0 {vdd} 0.5u 5n 5n {0.5/fclk-5n} {1/fclk})
 Xbclk clk_src 0 0 vdd_tb vdd_tb clk sky130_fd_sc_hd__buf_2
 Vpd pd_src 0 pwl(0 {vdd} {t_pd} {vdd} {t_pd+5n} 0)

@@ -115,5 +115,7 @@ if abs(windows - 9) < 0.5
 else
   echo "gated run did not see nine windows, no ratio"
 end
+* RUN TIME
+shell python3 $ROOT/tools/run_cpu.py --ancestor ngspice
 .endc
 .end

@@ -56,5 +56,7 @@ foreach code 32 480
   let err = ((q_in - q_ref) - c_ref*(vin - vref_c))/(1024*cu)/lsb
   echo "err_lsb_code$code = $&err"
 end
+* RUN TIME
+shell python3 $ROOT/tools/run_cpu.py --ancestor ngspice
 .endc
 .end

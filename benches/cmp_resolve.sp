@@ -272,5 +272,7 @@ while iw < 3
   echo "slack_ns = $&worst"
   let iw = iw + 1
 end
+* RUN TIME
+shell python3 $ROOT/tools/run_cpu.py --ancestor ngspice
 .endc
 .end

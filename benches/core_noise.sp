@@ -147,5 +147,7 @@ if tint > 0
 else
   echo "no decision in the clocked run: integration time unknown, no noise figure"
 end
+* RUN TIME
+shell python3 $ROOT/tools/run_cpu.py --ancestor ngspice
 .endc
 .end

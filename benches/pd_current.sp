@@ -33,5 +33,7 @@ meas tran i_vdd avg i(vdd_adc) from=20u to=40u
 meas tran i_bias avg i(vibias) from=20u to=40u
 let pd_na = (-i_vdd + i_bias)*1e9
 echo "pd_na = $&pd_na"
+* RUN TIME
+shell python3 $ROOT/tools/run_cpu.py --ancestor ngspice
 .endc
 .end

@@ -130,5 +130,7 @@ if vecmax(abs(inj)) < 1e9
 else
   echo "error: a step measure failed"
 end
+* RUN TIME
+shell python3 $ROOT/tools/run_cpu.py --ancestor ngspice
 .endc
 .end

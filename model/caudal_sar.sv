@@ -43,6 +43,9 @@ module caudal_sar_model (
   real ron_vin [0:63];
   real ron_ohm [0:63];
   real inject_v [0:63];
+  integer charge_points;
+  real charge_x [0:63];
+  real charge_bend [0:63];
   real trim_word, offset_v, offset_step_v, noise_v, kick_near, kick_one, kick_zero, kick_overdrive;
   real t_pre, t_eval, t_dec_a, t_dec_b;        // ns
   real e_decision, p_static;
@@ -68,6 +71,12 @@ module caudal_sar_model (
       ron_vin[k] = param($sformatf("ron_vin_%0d", k));
       ron_ohm[k] = param($sformatf("ron_ohm_%0d", k));
       inject_v[k] = param($sformatf("inject_v_%0d", k));
+    end
+    charge_points = $rtoi(param("charge_points"));
+    if (charge_points < 2 || charge_points > 64) $fatal(1, "model: charge_points must be 2 to 64");
+    for (int j = 0; j < charge_points; j++) begin
+      charge_x[j] = param($sformatf("charge_x_%0d", j));
+      charge_bend[j] = param($sformatf("charge_bend_%0d", j));
     end
     trim_word = param("trim_word");
     offset_v = param("offset_v");
@@ -150,9 +159,32 @@ module caudal_sar_model (
     x = x + switch_table(x, 1'b1);
   end
 
+  // COMPARATOR INPUT CHARGE
+  // The idle input pair takes a charge from X that is not linear in X. Its part linear about
+  // vref is in c_top and the weights; the rest, bend(X), is tabled against X, linear between
+  // the measured points and held at the ends.
+  function automatic real bend(input real v);
+    if (v <= charge_x[0]) return charge_bend[0];
+    for (int j = 1; j < charge_points; j++)
+      if (v <= charge_x[j])
+        return charge_bend[j - 1] + (charge_bend[j] - charge_bend[j - 1]) * (v - charge_x[j - 1])
+               / (charge_x[j] - charge_x[j - 1]);
+    return charge_bend[charge_points - 1];
+  endfunction
+
   // CHARGE REDISTRIBUTION
-  // plate = NOT d. Each plate that moves shifts X by its measured weight, whether the
-  // switch is on or off: X = v_held + sum of weight_i·(plate_i - plate_i at sampling).
+  // plate = NOT d. A plate that moves by its weight w keeps the charge on X:
+  //   c_top·x_new + bend(x_new) = c_top·(x + w) + bend(x)
+  // so the charge sampled with vin comes back as X moves towards the trip point,
+  //   X = v_held + sum of weight_i·(plate_i - plate_i at sampling) + (bend(v_held) - bend(X))/c_top.
+  // bend/c_top changes by far less than 1 V/V, so a few substitutions solve it.
+  function automatic real redistribute(input real x_from, input real w);
+    real x_to;
+    x_to = x_from + w;
+    repeat (4) x_to = x_from + w + (bend(x_from) - bend(x_to)) / c_top;
+    return x_to;
+  endfunction
+
   real energy_dynamic = 0.0;
   logic [8:0] d_last = 'x;
 
@@ -161,10 +193,10 @@ module caudal_sar_model (
       if (!$isunknown(d[i]) && !$isunknown(d_last[i]) && d[i] != d_last[i]) begin
         if (smp === 1'b1) track();
         if (d[i] == 1'b0) begin
-          x = x + weight[i];
+          x = redistribute(x, weight[i]);
           energy_dynamic = energy_dynamic + e_rise[i];
         end else begin
-          x = x - weight[i];
+          x = redistribute(x, -weight[i]);
           energy_dynamic = energy_dynamic + e_fall[i];
         end
       end

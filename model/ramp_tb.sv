@@ -23,8 +23,9 @@ module ramp_tb;
     if (!$value$plusargs("codes=%s", codes_file)) $fatal(1, "+codes=FILE is required");
     if ($value$plusargs("trim=%d", word)) trim = word[4:0];
     vin = vstart;
-    // one settling conversion, then the ramp over the recorded ones
-    t_begin = 3.3e9 / fclk + 16.0e9 / fclk;
+    // one settling conversion, then the ramp over the recorded ones; the first conversion
+    // starts two periods after the clock gate opens, once start has passed its flip-flops
+    t_begin = 3.3e9 / fclk + 2.0e9 / fclk + 16.0e9 / fclk;
     t_span = conversions * 16.0e9 / fclk;
   end
 

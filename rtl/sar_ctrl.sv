@@ -21,12 +21,26 @@ module sar_ctrl (
 
   sky130_fd_sc_hd__dlclkp_1 root (.CLK(clk), .GATE(wake[1]), .GCLK(gclk));
 
+  // START SYNCHRONISER
+  // start comes from the host's clock, asynchronous to this one. Two flip-flops on the gated
+  // clock give the counter, smp, done and the register one decision; in power-down they are
+  // cleared and stopped with the clock.
+  logic [1:0] start_sync;
+  logic       start_s;
+
+  always_ff @(posedge gclk or posedge pd)
+    if (pd) start_sync <= 2'b00;
+    else    start_sync <= {start_sync[0], start};
+
+  assign start_s = start_sync[1];
+
   // SEQUENCE
-  // The counter idles at 15, so start is examined only at the wrap and at every idle edge.
+  // The counter idles at 15, so the synchronised start is examined only at the wrap and at
+  // every idle edge.
   logic [3:0] cycle;
   logic       go;
 
-  assign go = cycle == 4'd15 && start;
+  assign go = cycle == 4'd15 && start_s;
 
   always_ff @(posedge gclk or posedge pd)
     if (pd) begin
@@ -35,7 +49,7 @@ module sar_ctrl (
       en    <= 1'b0;
       done  <= 1'b0;
     end else begin
-      if (cycle != 4'd15 || start) cycle <= cycle + 4'd1;
+      if (cycle != 4'd15 || start_s) cycle <= cycle + 4'd1;
       smp  <= go || cycle < 4'd3;
       en   <= cycle >= 4'd3 && cycle <= 4'd11;
       done <= cycle == 4'd12 || (done && !go);

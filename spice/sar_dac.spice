@@ -276,7 +276,6 @@ XC8_252 top plate8 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 XC8_253 top plate8 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 XC8_254 top plate8 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 XC8_255 top plate8 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-Cw_plate8 plate8 vss 181.2f $ wire estimate
 * BIT 7, 128 UNITS
 XC7_0 top plate7 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 XC7_1 top plate7 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
@@ -406,7 +405,6 @@ XC7_124 top plate7 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 XC7_125 top plate7 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 XC7_126 top plate7 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 XC7_127 top plate7 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-Cw_plate7 plate7 vss 91.6f $ wire estimate
 * BIT 6, 64 UNITS
 XC6_0 top plate6 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 XC6_1 top plate6 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
@@ -472,7 +470,6 @@ XC6_60 top plate6 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 XC6_61 top plate6 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 XC6_62 top plate6 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 XC6_63 top plate6 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-Cw_plate6 plate6 vss 46.8f $ wire estimate
 * BIT 5, 32 UNITS
 XC5_0 top plate5 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 XC5_1 top plate5 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
@@ -506,7 +503,6 @@ XC5_28 top plate5 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 XC5_29 top plate5 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 XC5_30 top plate5 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 XC5_31 top plate5 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-Cw_plate5 plate5 vss 24.4f $ wire estimate
 * BIT 4, 16 UNITS
 XC4_0 top plate4 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 XC4_1 top plate4 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
@@ -524,7 +520,6 @@ XC4_12 top plate4 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 XC4_13 top plate4 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 XC4_14 top plate4 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 XC4_15 top plate4 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-Cw_plate4 plate4 vss 13.2f $ wire estimate
 * BIT 3, 8 UNITS
 XC3_0 top plate3 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 XC3_1 top plate3 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
@@ -534,524 +529,171 @@ XC3_4 top plate3 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 XC3_5 top plate3 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 XC3_6 top plate3 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 XC3_7 top plate3 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-Cw_plate3 plate3 vss 7.6f $ wire estimate
 * BIT 2, 4 UNITS
 XC2_0 top plate2 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 XC2_1 top plate2 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 XC2_2 top plate2 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 XC2_3 top plate2 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-Cw_plate2 plate2 vss 4.8f $ wire estimate
 * BIT 1, 2 UNITS
 XC1_0 top plate1 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 XC1_1 top plate1 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-Cw_plate1 plate1 vss 3.4f $ wire estimate
 * BIT 0, 1 UNIT
 XC0_0 top plate0 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-Cw_plate0 plate0 vss 2.7f $ wire estimate
 * DUMMY, 1 UNIT
 XCD top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-* SHUNT, 502 UNITS, SAMPLES WITH THE ARRAY; WITH THE PARASITIC ON X, 512 UNITS
-XCS_0 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_1 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_2 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_3 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_4 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_5 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_6 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_7 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_8 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_9 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_10 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_11 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_12 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_13 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_14 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_15 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_16 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_17 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_18 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_19 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_20 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_21 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_22 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_23 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_24 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_25 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_26 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_27 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_28 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_29 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_30 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_31 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_32 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_33 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_34 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_35 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_36 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_37 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_38 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_39 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_40 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_41 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_42 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_43 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_44 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_45 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_46 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_47 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_48 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_49 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_50 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_51 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_52 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_53 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_54 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_55 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_56 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_57 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_58 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_59 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_60 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_61 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_62 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_63 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_64 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_65 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_66 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_67 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_68 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_69 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_70 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_71 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_72 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_73 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_74 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_75 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_76 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_77 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_78 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_79 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_80 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_81 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_82 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_83 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_84 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_85 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_86 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_87 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_88 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_89 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_90 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_91 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_92 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_93 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_94 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_95 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_96 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_97 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_98 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_99 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_100 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_101 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_102 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_103 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_104 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_105 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_106 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_107 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_108 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_109 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_110 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_111 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_112 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_113 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_114 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_115 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_116 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_117 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_118 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_119 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_120 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_121 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_122 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_123 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_124 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_125 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_126 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_127 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_128 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_129 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_130 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_131 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_132 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_133 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_134 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_135 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_136 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_137 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_138 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_139 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_140 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_141 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_142 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_143 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_144 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_145 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_146 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_147 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_148 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_149 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_150 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_151 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_152 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_153 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_154 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_155 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_156 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_157 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_158 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_159 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_160 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_161 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_162 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_163 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_164 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_165 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_166 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_167 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_168 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_169 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_170 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_171 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_172 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_173 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_174 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_175 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_176 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_177 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_178 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_179 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_180 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_181 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_182 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_183 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_184 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_185 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_186 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_187 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_188 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_189 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_190 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_191 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_192 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_193 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_194 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_195 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_196 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_197 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_198 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_199 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_200 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_201 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_202 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_203 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_204 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_205 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_206 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_207 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_208 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_209 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_210 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_211 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_212 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_213 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_214 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_215 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_216 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_217 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_218 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_219 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_220 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_221 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_222 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_223 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_224 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_225 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_226 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_227 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_228 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_229 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_230 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_231 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_232 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_233 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_234 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_235 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_236 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_237 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_238 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_239 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_240 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_241 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_242 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_243 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_244 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_245 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_246 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_247 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_248 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_249 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_250 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_251 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_252 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_253 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_254 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_255 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_256 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_257 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_258 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_259 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_260 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_261 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_262 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_263 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_264 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_265 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_266 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_267 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_268 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_269 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_270 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_271 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_272 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_273 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_274 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_275 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_276 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_277 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_278 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_279 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_280 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_281 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_282 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_283 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_284 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_285 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_286 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_287 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_288 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_289 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_290 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_291 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_292 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_293 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_294 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_295 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_296 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_297 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_298 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_299 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_300 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_301 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_302 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_303 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_304 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_305 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_306 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_307 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_308 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_309 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_310 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_311 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_312 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_313 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_314 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_315 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_316 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_317 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_318 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_319 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_320 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_321 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_322 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_323 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_324 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_325 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_326 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_327 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_328 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_329 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_330 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_331 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_332 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_333 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_334 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_335 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_336 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_337 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_338 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_339 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_340 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_341 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_342 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_343 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_344 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_345 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_346 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_347 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_348 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_349 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_350 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_351 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_352 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_353 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_354 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_355 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_356 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_357 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_358 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_359 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_360 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_361 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_362 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_363 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_364 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_365 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_366 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_367 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_368 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_369 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_370 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_371 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_372 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_373 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_374 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_375 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_376 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_377 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_378 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_379 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_380 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_381 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_382 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_383 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_384 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_385 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_386 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_387 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_388 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_389 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_390 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_391 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_392 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_393 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_394 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_395 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_396 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_397 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_398 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_399 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_400 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_401 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_402 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_403 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_404 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_405 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_406 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_407 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_408 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_409 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_410 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_411 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_412 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_413 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_414 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_415 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_416 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_417 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_418 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_419 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_420 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_421 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_422 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_423 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_424 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_425 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_426 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_427 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_428 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_429 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_430 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_431 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_432 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_433 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_434 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_435 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_436 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_437 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_438 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_439 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_440 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_441 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_442 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_443 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_444 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_445 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_446 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_447 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_448 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_449 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_450 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_451 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_452 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_453 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_454 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_455 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_456 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_457 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_458 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_459 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_460 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_461 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_462 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_463 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_464 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_465 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_466 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_467 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_468 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_469 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_470 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_471 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_472 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_473 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_474 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_475 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_476 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_477 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_478 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_479 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_480 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_481 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_482 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_483 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_484 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_485 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_486 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_487 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_488 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_489 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_490 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_491 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_492 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_493 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_494 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_495 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_496 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_497 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_498 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_499 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_500 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS_501 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-Cw_top top vss 20f $ wire estimate, routing of X
+* RING, 100 UNITS
+XCR_0 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCR_1 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCR_2 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCR_3 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCR_4 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCR_5 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCR_6 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCR_7 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCR_8 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCR_9 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCR_10 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCR_11 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCR_12 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCR_13 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCR_14 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCR_15 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCR_16 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCR_17 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCR_18 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCR_19 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCR_20 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCR_21 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCR_22 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCR_23 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCR_24 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCR_25 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCR_26 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCR_27 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCR_28 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCR_29 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCR_30 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCR_31 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCR_32 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCR_33 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCR_34 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCR_35 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCR_36 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCR_37 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCR_38 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCR_39 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCR_40 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCR_41 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCR_42 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCR_43 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCR_44 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCR_45 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCR_46 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCR_47 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCR_48 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCR_49 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCR_50 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCR_51 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCR_52 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCR_53 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCR_54 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCR_55 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCR_56 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCR_57 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCR_58 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCR_59 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCR_60 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCR_61 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCR_62 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCR_63 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCR_64 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCR_65 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCR_66 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCR_67 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCR_68 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCR_69 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCR_70 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCR_71 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCR_72 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCR_73 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCR_74 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCR_75 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCR_76 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCR_77 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCR_78 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCR_79 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCR_80 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCR_81 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCR_82 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCR_83 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCR_84 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCR_85 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCR_86 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCR_87 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCR_88 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCR_89 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCR_90 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCR_91 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCR_92 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCR_93 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCR_94 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCR_95 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCR_96 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCR_97 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCR_98 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCR_99 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+* SHUNT STRIPS, 52 + 1
+XCS_0 top vss sky130_fd_pr__cap_mim_m3_1 w=1.48 l=46.5
+XCS_1 top vss sky130_fd_pr__cap_mim_m3_1 w=1.48 l=46.5
+XCS_2 top vss sky130_fd_pr__cap_mim_m3_1 w=1.48 l=46.5
+XCS_3 top vss sky130_fd_pr__cap_mim_m3_1 w=1.48 l=46.5
+XCS_4 top vss sky130_fd_pr__cap_mim_m3_1 w=1.48 l=46.5
+XCS_5 top vss sky130_fd_pr__cap_mim_m3_1 w=1.48 l=46.5
+XCS_6 top vss sky130_fd_pr__cap_mim_m3_1 w=1.48 l=46.5
+XCS_7 top vss sky130_fd_pr__cap_mim_m3_1 w=1.48 l=46.5
+XCS_8 top vss sky130_fd_pr__cap_mim_m3_1 w=1.48 l=46.5
+XCS_9 top vss sky130_fd_pr__cap_mim_m3_1 w=1.48 l=46.5
+XCS_10 top vss sky130_fd_pr__cap_mim_m3_1 w=1.48 l=46.5
+XCS_11 top vss sky130_fd_pr__cap_mim_m3_1 w=1.48 l=46.5
+XCS_12 top vss sky130_fd_pr__cap_mim_m3_1 w=1.48 l=46.5
+XCS_13 top vss sky130_fd_pr__cap_mim_m3_1 w=1.48 l=46.5
+XCS_14 top vss sky130_fd_pr__cap_mim_m3_1 w=1.48 l=46.5
+XCS_15 top vss sky130_fd_pr__cap_mim_m3_1 w=1.48 l=46.5
+XCS_16 top vss sky130_fd_pr__cap_mim_m3_1 w=1.48 l=46.5
+XCS_17 top vss sky130_fd_pr__cap_mim_m3_1 w=1.48 l=46.5
+XCS_18 top vss sky130_fd_pr__cap_mim_m3_1 w=1.48 l=46.5
+XCS_19 top vss sky130_fd_pr__cap_mim_m3_1 w=1.48 l=46.5
+XCS_20 top vss sky130_fd_pr__cap_mim_m3_1 w=1.48 l=46.5
+XCS_21 top vss sky130_fd_pr__cap_mim_m3_1 w=1.48 l=46.5
+XCS_22 top vss sky130_fd_pr__cap_mim_m3_1 w=1.48 l=46.5
+XCS_23 top vss sky130_fd_pr__cap_mim_m3_1 w=1.48 l=46.5
+XCS_24 top vss sky130_fd_pr__cap_mim_m3_1 w=1.48 l=46.5
+XCS_25 top vss sky130_fd_pr__cap_mim_m3_1 w=1.48 l=46.5
+XCS_26 top vss sky130_fd_pr__cap_mim_m3_1 w=1.48 l=46.5
+XCS_27 top vss sky130_fd_pr__cap_mim_m3_1 w=1.48 l=46.5
+XCS_28 top vss sky130_fd_pr__cap_mim_m3_1 w=1.48 l=46.5
+XCS_29 top vss sky130_fd_pr__cap_mim_m3_1 w=1.48 l=46.5
+XCS_30 top vss sky130_fd_pr__cap_mim_m3_1 w=1.48 l=46.5
+XCS_31 top vss sky130_fd_pr__cap_mim_m3_1 w=1.48 l=46.5
+XCS_32 top vss sky130_fd_pr__cap_mim_m3_1 w=1.48 l=46.5
+XCS_33 top vss sky130_fd_pr__cap_mim_m3_1 w=1.48 l=46.5
+XCS_34 top vss sky130_fd_pr__cap_mim_m3_1 w=1.48 l=46.5
+XCS_35 top vss sky130_fd_pr__cap_mim_m3_1 w=1.48 l=46.5
+XCS_36 top vss sky130_fd_pr__cap_mim_m3_1 w=1.48 l=46.5
+XCS_37 top vss sky130_fd_pr__cap_mim_m3_1 w=1.48 l=46.5
+XCS_38 top vss sky130_fd_pr__cap_mim_m3_1 w=1.48 l=46.5
+XCS_39 top vss sky130_fd_pr__cap_mim_m3_1 w=1.48 l=46.5
+XCS_40 top vss sky130_fd_pr__cap_mim_m3_1 w=1.48 l=46.5
+XCS_41 top vss sky130_fd_pr__cap_mim_m3_1 w=1.48 l=46.5
+XCS_42 top vss sky130_fd_pr__cap_mim_m3_1 w=1.48 l=46.5
+XCS_43 top vss sky130_fd_pr__cap_mim_m3_1 w=1.48 l=46.5
+XCS_44 top vss sky130_fd_pr__cap_mim_m3_1 w=1.48 l=46.5
+XCS_45 top vss sky130_fd_pr__cap_mim_m3_1 w=1.48 l=46.5
+XCS_46 top vss sky130_fd_pr__cap_mim_m3_1 w=1.48 l=46.5
+XCS_47 top vss sky130_fd_pr__cap_mim_m3_1 w=1.48 l=46.5
+XCS_48 top vss sky130_fd_pr__cap_mim_m3_1 w=1.48 l=46.5
+XCS_49 top vss sky130_fd_pr__cap_mim_m3_1 w=1.48 l=46.5
+XCS_50 top vss sky130_fd_pr__cap_mim_m3_1 w=1.48 l=46.5
+XCS_51 top vss sky130_fd_pr__cap_mim_m3_1 w=1.48 l=46.5
+XCT top vss sky130_fd_pr__cap_mim_m3_1 w=1.55 l=21
 .ends

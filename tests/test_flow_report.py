@@ -51,6 +51,27 @@ def test_incomplete_or_garbled_report_fails(text):
         flow_report.worst_slack(text)
 
 
+SYNCHRONISER = "Warning: There is 1 unconstrained endpoint.\n  start_sync[0]$_DFF_PP0_/D\n"
+
+
+# Review E2: start's path into its first flip-flop is declared false, which STA lists as an
+# unconstrained endpoint; any other endpoint still fails.
+def test_synchroniser_input_is_the_one_unconstrained_endpoint():
+    assert flow_report.worst_slack(slack_report(1.0, 2.0) + SYNCHRONISER) == 1.0
+
+
+@pytest.mark.parametrize("tail", [
+    "Warning: There is 1 unconstrained endpoint.\n  cycle[3]$_DFFE_PP1P_/D\n",
+    "Warning: There are 2 unconstrained endpoints.\n  start_sync[0]$_DFF_PP0_/D\n  smp$_DFF_PP0_/D\n",
+    "Warning: There are 2 unconstrained endpoints.\n  smp$_DFF_PP0_/D\n  start_sync[0]$_DFF_PP0_/D\n",
+    "Warning: There are 2 unconstrained endpoints.\n  start_sync[0]$_DFF_PP0_/D\n",
+    "Warning: There is 1 unconstrained endpoint.\n  start_sync[1]$_DFF_PP0_/D\n",
+    SYNCHRONISER + "There are unconstrained endpoints.\n"])
+def test_other_unconstrained_endpoints_fail(tail):
+    with pytest.raises(flow_report.ReportError):
+        flow_report.worst_slack(slack_report(1.0, 2.0) + tail)
+
+
 def test_route_violations_read_the_final_count():
     assert flow_report.route_violations(json.dumps({flow_report.ROUTE_ERRORS: 3})) == 3
 

@@ -42,19 +42,48 @@ def test_netlist_holds_every_reset_register(netlist):
     outputs = set(registers(netlist))
     assert {rf"\d[{i}]" for i in range(9)} <= outputs
     assert {rf"\cycle[{i}]" for i in range(4)} <= outputs
-    assert {"smp", "en", "done", r"\wake[0]", r"\wake[1]"} <= outputs
+    assert {"smp", "en", "done", r"\wake[0]", r"\wake[1]", r"\start_sync[0]", "start_s"} <= outputs
 
 
 # The two clock-gate enable registers run on the free clock and shift in NOT pd, so with the
 # clock running they are known one and two edges into power-down even without a reset.
 @pytest.mark.parametrize("output", [rf"\d[{i}]" for i in (8, 4, 0)] + [rf"\cycle[{i}]" for i in (0, 3)]
-                         + ["smp", "en", "done"])
+                         + ["smp", "en", "done", r"\start_sync[0]", "start_s"])
 def test_register_without_reset_is_counted(netlist, tmp_path, output):
     broken = tmp_path / "sar_ctrl_gl.v"
     broken.write_text(without_reset(netlist, output))
     assert "dfxtp_1" in broken.read_text()
     unknowns, output_text = logic_bench.reset_test(tmp_path, broken)
     assert unknowns > 0, output_text
+
+
+# Review E2: start reaches one flip-flop alone, whose output reaches a second alone, both on
+# the gated clock and cleared by pd like the sequence's registers.
+def synchroniser_problems(netlist):
+    by_output = registers(netlist)
+    first = [match for match in by_output.values() if match[3].strip() == "start"]
+    if len(re.findall(r"\.\w+\(start\)", netlist)) != 1 or len(first) != 1:
+        return ["start drives other pins than the first flip-flop's D"]
+    stage = first[0][4].strip()
+    second = [match for match in by_output.values() if match[3].strip() == stage]
+    if len(second) != 1 or len(re.findall(rf"\.\w+\({re.escape(stage)}\s*\)", netlist)) != 2:
+        return ["the first flip-flop drives more than the second's D"]
+    clear = by_output["smp"][5].strip()
+    return [f"{match[1]} is not on gclk and the sequence's clear" for match in first + second
+            if match[2].strip() != "gclk" or match[5].strip() != clear]
+
+
+def test_start_enters_through_two_flip_flops(netlist):
+    assert synchroniser_problems(netlist) == []
+
+
+def test_start_into_the_sequence_logic_is_caught(netlist):
+    # start also on a gate input, as before review E2
+    planted = re.sub(r"\.B\(start_s\)", ".B(start)", netlist, count=1)
+    assert planted != netlist
+    assert synchroniser_problems(planted) == ["start drives other pins than the first flip-flop's D"]
+    skipped = netlist.replace(".D(start)", ".D(start_q)", 1)
+    assert synchroniser_problems(skipped) != []
 
 
 def test_missing_netlist_cannot_run(tmp_path):

@@ -79,3 +79,35 @@ def test_kickback_moves_the_later_decisions(dc_bench, tmp_path):
     assert convert(dc_bench, planted, vin) > 10
     planted = with_changes(tmp_path, kick_zero_v=-3 * LSB)
     assert convert(dc_bench, planted, vin) < 10
+
+
+def with_bend(tmp_path, levels, bends):
+    """The ideal file with the comparator input's charge table replaced."""
+    lines = [line for line in IDEAL.read_text().splitlines() if not line.startswith("charge_")]
+    lines.append(f"charge_points = {len(levels)}")
+    for m, (level, bend) in enumerate(zip(levels, bends)):
+        lines += [f"charge_x_{m} = {level}", f"charge_bend_{m} = {bend}"]
+    path = tmp_path / "bend.params"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+C_TOP = 20.27e-12
+
+
+# Review E5: the charge that the input takes with vin comes back when X reaches the trip.
+# 3 LSB of bend at the sampled level and none at vref: the code moves by 3, up for a positive
+# bend and down for a negative one.
+def test_input_bend_at_the_sampled_level_moves_the_code(dc_bench, tmp_path):
+    bend = 3 * LSB * C_TOP
+    low = with_bend(tmp_path, [0.0, 0.2, 0.45, 0.9], [bend, bend, 0.0, 0.0])
+    assert convert(dc_bench, low, VREF - VDD / 4 + (56 + 0.5) * LSB) == 59
+    assert convert(dc_bench, low, VREF - VDD / 4 + (300 + 0.5) * LSB) == 300
+    high = with_bend(tmp_path, [0.0, 0.45, 0.7, 0.9], [0.0, 0.0, -bend, -bend])
+    assert convert(dc_bench, high, VREF - VDD / 4 + (480 + 0.5) * LSB) == 477
+    assert convert(dc_bench, high, VREF - VDD / 4 + (56 + 0.5) * LSB) == 56
+
+
+def test_short_charge_table_is_fatal(dc_bench, tmp_path):
+    with pytest.raises(model_bench.ModelError):
+        convert(dc_bench, with_bend(tmp_path, [0.45], [0.0]), 0.45)

@@ -2,6 +2,7 @@ import math
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
@@ -14,7 +15,7 @@ def test_ideal_file_reads():
     values = model_params.read_params(IDEAL)
     assert values["vdd"] == 1.8
     assert values["weight_8"] == pytest.approx(0.45)
-    assert set(model_params.expected_keys(int(values["ron_points"]))) <= set(values)
+    assert set(model_params.expected_keys(int(values["ron_points"]), int(values["charge_points"]))) <= set(values)
 
 
 def test_missing_key_fails(tmp_path):
@@ -76,3 +77,72 @@ def test_crossing_and_energy():
         model_params.crossing(time, trace, 2.0, 0.0, rising=True)
     # a source delivering 1 A reads -1 A in ngspice
     assert model_params.energy([0.0, 2.0], [-1.0, -1.0], 0.0, 2.0) == pytest.approx(2.0)
+
+
+def test_missing_charge_point_fails(tmp_path):
+    text = IDEAL.read_text().replace("charge_points = 2", "charge_points = 3")
+    path = tmp_path / "charge.params"
+    path.write_text(text)
+    with pytest.raises(model_params.ParamError, match="charge_x_2"):
+        model_params.read_params(path)
+
+
+# A ramp whose input takes Q(v) = C0 (v - vref) + K (v - vref)^3: the bend is the cubic alone.
+C0, K, VREF = 150e-15, 40e-15, 0.45
+
+
+def ramp(low=-0.1, high=1.0, points=20001):
+    time = np.linspace(0.0, 40e-6, points)
+    v_in = np.concatenate([np.full(1000, low), np.linspace(low, high, points - 1000)])
+    charge = C0 * (v_in - VREF) + K * (v_in - VREF) ** 3
+    # the source delivers the charge: ngspice's current is negative
+    current = -np.gradient(charge, time)
+    return time, v_in, current
+
+
+def test_charge_table_gives_the_bend():
+    levels = [0.0, 0.2, 0.45, 0.7, 0.9]
+    slope, bends = model_params.charge_table(*ramp(), levels, VREF)
+    assert slope == pytest.approx(C0, rel=1e-3)
+    want = [K * (level - VREF) ** 3 for level in levels]
+    assert bends == pytest.approx(want, abs=2e-3 * K)
+    assert bends[0] < 0 < bends[-1]
+
+
+def test_charge_table_from_a_falling_ramp():
+    time, v_in, current = ramp()
+    falling = v_in[::-1]
+    charge = C0 * (falling - VREF) + K * (falling - VREF) ** 3
+    levels = [0.0, 0.2, 0.7, 0.9]
+    slope, bends = model_params.charge_table(time, falling, -np.gradient(charge, time), levels, VREF)
+    assert slope == pytest.approx(C0, rel=1e-3)
+    assert bends == pytest.approx([K * (level - VREF) ** 3 for level in levels], abs=2e-3 * K)
+
+
+def test_charge_table_sign_follows_the_current():
+    time, v_in, current = ramp()
+    _, bends = model_params.charge_table(time, v_in, -current, [0.0, 0.9], VREF)
+    assert bends[0] > 0 > bends[1]
+
+
+def test_charge_table_needs_the_whole_range():
+    with pytest.raises(model_params.MeasureError, match="covered"):
+        model_params.charge_table(*ramp(low=0.1), [0.0, 0.9], VREF)
+    time, v_in, current = ramp()
+    with pytest.raises(model_params.MeasureError, match="steadily"):
+        # a jump of 0.1 V in the ramp
+        model_params.charge_table(time, np.where(v_in > 0.5, v_in + 0.1, v_in), current, [0.0, 0.9], VREF)
+    with pytest.raises(model_params.MeasureError):
+        model_params.charge_table([0.0, 1.0], [0.0, 1.0], [0.0, 0.0], [0.5], VREF)
+
+
+def test_linear_step_adds_back_the_bend():
+    levels, bends, c_top = [0.0, 0.45, 0.9], [2e-15, 0.0, -1e-15], 20e-12
+    # X measured from 0.225 to 0.675 V: the bend fell by 1e-15 + 0.5e-15 C on the way
+    linear = model_params.linear_step(0.45, 0.225, 0.675, levels, bends, c_top)
+    assert linear == pytest.approx(0.45 + (-0.5e-15 - 1e-15) / c_top)
+    # the same step back down is the same size, the other way
+    back = model_params.linear_step(-0.45, 0.675, 0.225, levels, bends, c_top)
+    assert back == pytest.approx(-linear)
+    # held beyond the table's ends
+    assert model_params.linear_step(0.1, 1.0, 1.1, levels, bends, c_top) == pytest.approx(0.1)

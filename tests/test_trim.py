@@ -249,20 +249,30 @@ def test_single_misread_outvoted(offset):
 @pytest.mark.parametrize("offset", [1.3e-3, -11.0e-3, 6.1e-3, 0.09e-3, -3.47e-3])
 def test_repeated_misread_right_word_or_failure(offset):
     # Every point the clean search reads as 0, and every word at vref, in turn misread as 1.
+    # A misread further below its trip than the guard is caught or outvoted: the right word or
+    # a failure. One within the guard moves that trip by as much, like read noise, so a die
+    # nearly half a step from both words may take the other, no further from vref than that.
     word, log = clean_run(offset)
     points = {(w, v) for w, v, truth in log if truth == 0}
     points |= {(w, VREF) for w in range(trim.WORD_MIN, trim.WORD_MAX + 1)}
+    guard = trim.GUARD_SIGMAS * trim.READ_NOISE
     passes = failures = 0
     for point_word, volts in sorted(points):
         die = MisreadPoint(offset, point_word, volts)
-        if die.trip(point_word) < volts - VREF:
+        below = die.trip(point_word) - (volts - VREF)
+        if below < 0:
             continue
         try:
             chosen, _ = trim.trim(die, VREF, LSB)
         except trim.TrimFailure:
             failures += 1
             continue
-        assert chosen == word, f"misread at word {point_word}, {volts:.6f} V"
+        where = f"misread at word {point_word}, {volts:.6f} V"
+        if below > guard + trim.RESOLUTION:
+            assert chosen == word, where
+        elif chosen != word:
+            assert abs(chosen - word) == 1, where
+            assert abs(die.trip(chosen)) <= abs(die.trip(word)) + below + trim.RESOLUTION, where
         passes += 1
     assert passes > 0 and failures > 0
 
@@ -312,6 +322,82 @@ def test_noisy_die_majority_of_three():
     die = NoisyDie(4.0e-3, 150e-6, 7)
     trim.trim(die, VREF, LSB, reads=3, resolution=200e-6)
     assert die.reads % 3 == 0 and die.reads > 0
+
+
+# DEFAULTS ON NOISY DIES
+# 200 seeded good dies a noise level, offsets uniform within +-6 mV, trimmed with no settings
+# passed. Fail counts at each level, recorded here; none may pass more than one word off.
+DEFAULT_FAILS = {0.0: 0, 110e-6: 0, 150e-6: 0}
+
+
+def default_trim_counts(rms, dies=200):
+    generator = random.Random(500 + round(rms * 1e6))
+    failed = far = near = 0
+    for index in range(dies):
+        offset = generator.uniform(-6e-3, 6e-3)
+        die = NoisyDie(offset, rms, 9000 + index)
+        right = round(offset / STEP)
+        try:
+            word, _ = trim.trim(die, VREF, LSB)
+        except trim.TrimFailure:
+            failed += 1
+            continue
+        if abs(word - right) > 1:
+            far += 1
+        elif word != right:
+            near += 1
+    return failed, far, near
+
+
+@pytest.mark.parametrize("rms", sorted(DEFAULT_FAILS))
+def test_defaults_on_noisy_dies(rms, capsys):
+    failed, far, near = default_trim_counts(rms)
+    with capsys.disabled():
+        print(f"\ntrim defaults, {rms * 1e6:.0f} uV rms read noise, 200 good dies: "
+              f"{failed} fail, {far} pass more than one word off, {near} one word off")
+    assert far == 0
+    assert failed == DEFAULT_FAILS[rms]
+
+
+def test_default_guard_from_read_noise(monkeypatch):
+    seen = []
+    original = trim.trip_point
+
+    def recorded(*args, **kwargs):
+        seen.append(args[6])
+        return original(*args, **kwargs)
+
+    monkeypatch.setattr(trim, "trip_point", recorded)
+    trim.trim(PlantedDie(4.0e-3), VREF, LSB)
+    assert seen and set(seen) == {3 * 150e-6}
+    seen.clear()
+    trim.trim(PlantedDie(4.0e-3), VREF, LSB, noise=300e-6)
+    assert set(seen) == {900e-6}
+    # never closer than two resolutions
+    seen.clear()
+    trim.trim(PlantedDie(4.0e-3), VREF, LSB, resolution=0.3e-3, noise=50e-6)
+    assert set(seen) == {0.6e-3}
+
+
+def test_command_line_takes_the_defaults(monkeypatch, tmp_path):
+    passed = {}
+
+    class Deckless(PlantedDie):
+        def __init__(self, text, vdd, vref=None):
+            super().__init__(2.0e-3)
+
+    def recorded(device, vref, lsb, reads=3, resolution=None, **kwargs):
+        passed.update(reads=reads, resolution=resolution, **kwargs)
+        return 1, 0.0
+
+    deck = tmp_path / "deck.cir"
+    deck.write_text("* die\n")
+    monkeypatch.setattr(trim, "NgspiceDevice", Deckless)
+    monkeypatch.setattr(trim, "trim", recorded)
+    assert trim.main(["--ngspice", str(deck)]) == 0
+    assert passed == {"reads": 3, "resolution": trim.RESOLUTION, "noise": trim.READ_NOISE}
+    trim.main(["--ngspice", str(deck), "--noise", "110e-6"])
+    assert passed["noise"] == 110e-6
 
 
 # BRACKET CHECK

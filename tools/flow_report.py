@@ -14,6 +14,11 @@ METRICS = "logs/sky130hd/sar_ctrl/base/5_2_route.json"
 ROUTE_ERRORS = "detailedroute__route__drc_errors"
 WORST = re.compile(r"^worst slack (max|min) (\S+)\s*$", re.MULTILINE)
 UNCONSTRAINED = re.compile(r"unconstrained endpoint", re.IGNORECASE)
+UNCONSTRAINED_LIST = re.compile(r"^Warning: There (?:is|are) (\d+) unconstrained endpoints?\.[ \t]*\n"
+                                r"((?:  \S+[ \t]*(?:\n|$))*)", re.MULTILINE)
+# The first flip-flop of start's synchroniser: its one input path, from the start port, is
+# declared false (flow/sar_ctrl.sdc), so STA lists its D as unconstrained.
+ASYNCHRONOUS_ENDPOINT = re.compile(r"^start_sync\[0\]\S*/D$")
 
 
 class ReportError(Exception):
@@ -42,9 +47,22 @@ def worst_slack(text, source="report"):
     missing = {"max", "min"} - found.keys()
     if missing:
         raise ReportError(f"{source}: no worst {' or '.join(sorted(missing))} slack")
-    if UNCONSTRAINED.search(text):
-        raise ReportError(f"{source}: unconstrained endpoints")
+    unconstrained_endpoints(text, source)
     return min(found.values())
+
+
+def unconstrained_endpoints(text, source="report"):
+    """Every unconstrained endpoint that the report lists must be the synchroniser's input."""
+    lists = UNCONSTRAINED_LIST.findall(text)
+    if len(lists) != len(UNCONSTRAINED.findall(text)):
+        raise ReportError(f"{source}: unconstrained endpoints that the report does not list")
+    for count, block in lists:
+        names = block.split()
+        if len(names) != int(count):
+            raise ReportError(f"{source}: {count} unconstrained endpoints, {len(names)} listed")
+        other = [name for name in names if not ASYNCHRONOUS_ENDPOINT.match(name)]
+        if other:
+            raise ReportError(f"{source}: unconstrained endpoints {', '.join(other)}")
 
 
 def route_violations(text, source="metrics"):

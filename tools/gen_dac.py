@@ -4,16 +4,28 @@ import os
 import sys
 
 BITS = 9
-# The shunt is 512 units less the parasitic on X (about 10 units: mostly the comparator's input
-# gate, with the switch and the wire), so that the array plus parasitic is 1024 units and one
-# code is VDD/1024. With 512 units the conversions showed a 0.95 % gain error.
-SHUNT = 502
 CU = "sky130_fd_pr__cap_mim_m3_1 w=3 l=3"
-UNIT_WIRE_FF = 0.7    # m3 bottom plate 3.3 x 3.3 um: 0.13 fF area + 0.54 fF fringe to substrate
-NET_WIRE_FF = 2.0     # m3 run from the driver into the array
-TOP_WIRE_FF = 20      # m4 run of X to the switch and the comparator, under the 30 fF budget
+# RING: one ring of units around the 32 x 16 core of layout/sar_dac.tcl, plates at vss
+RING = 2 * (32 + 2) + 2 * 16
+# SHUNT STRIPS
+# The kit's MIM is ca (w + dw)(l + dw), dw 0.055 ... 0.245 um over the corners. A strip with
+# w l = 1.425 (w + l) + 0.45 um2 keeps its ratio to the 3 x 3 unit flat in dw at typical:
+# 7.663 units at typical, 7.658 at slow, 7.657 at fast. A 30 um square moves 5 % against
+# the unit, and a strip of the unit's perimeter-to-area ratio (1.55 x 46.5) 0.3 %.
+STRIP = (1.48, 46.5)
+# SHUNT REFIT
+# Kit model at typical (benches/dac_weights.sp, cu_ff, strip_ff, trim_ff): Cu 19.845 fF,
+# strip 152.08 fF, trim 71.91 fF. X's wiring, extracted (tools/dac_dnl.py on the bench's
+# netlist): 249.5 fF, of which 115.7 fF from each unit's contact and strap to its own plate
+# (0.226 fF a unit, which steps with it) and 133.9 fF to vss. The shunt is set to the gain
+# that the bench reads on the schematic at 3a98cd4 (array 512 Cu, shunt 502 Cu, 20 fF on X),
+# 1.001268: ring 100 Cu, 52 strips and the trim read 1.001249. Array, shunt and X's wiring
+# are then 1024 units of Cu + 0.226 fF with the comparator's input and the switch.
+NSTRIP = 52
+TRIM = (1.55, 21.0)
 # Driver load is 2^i Cu in series with the rest of the array: 192 Cu for bit 8, 112 for bit 7.
-# Edge to 63 % of the swing at ss, 0 C: rise 39, 35, 40 ns and fall 26, 26, 14 ns for bits 8, 7, 6.
+# Edge to 63 % of the swing at ss, 0 C: rise 39, 35, 40 ns and fall 26, 26, 14 ns for bits 8, 7, 6;
+# extracted (benches/dac_weights.sp, slow): rise 39 ns bit 8, 41 ns bit 6, fall 26 ns bit 7.
 PMOS_W = {8: 1.26, 7: 0.84}
 NMOS_W = {8: 0.63}
 PMOS_NOTE = {8: "3x min, 192 Cu load", 7: "2x min, 112 Cu load", 6: "min, 60 Cu load"}
@@ -30,6 +42,10 @@ def fet(name, d, g, s, b, model, w, l, note):
             f"ad={a} as={a} pd={p} ps={p} $ {note}")
 
 
+def mim(name, a, b, w, l):
+    return f"{name} {a} {b} sky130_fd_pr__cap_mim_m3_1 w={w:g} l={l:g}"
+
+
 def main():
     out = ["* Written by tools/gen_dac.py; edit the generator, not this file",
            ".subckt sar_dac vdd vss top " + " ".join(f"d{i}" for i in reversed(range(BITS)))]
@@ -44,13 +60,15 @@ def main():
         out.append(f"* BIT {i}, {units} UNIT{'S' if units > 1 else ''}")
         for k in range(units):
             out.append(f"XC{i}_{k} top plate{i} {CU}")
-        out.append(f"Cw_plate{i} plate{i} vss {NET_WIRE_FF + UNIT_WIRE_FF * units:g}f $ wire estimate")
     out.append("* DUMMY, 1 UNIT")
     out.append(f"XCD top vss {CU}")
-    out.append(f"* SHUNT, {SHUNT} UNITS, SAMPLES WITH THE ARRAY; WITH THE PARASITIC ON X, 512 UNITS")
-    for k in range(SHUNT):
-        out.append(f"XCS_{k} top vss {CU}")
-    out.append(f"Cw_top top vss {TOP_WIRE_FF}f $ wire estimate, routing of X")
+    out.append(f"* RING, {RING} UNITS")
+    for k in range(RING):
+        out.append(f"XCR_{k} top vss {CU}")
+    out.append(f"* SHUNT STRIPS, {NSTRIP} + 1")
+    for k in range(NSTRIP):
+        out.append(mim(f"XCS_{k}", "top", "vss", *STRIP))
+    out.append(mim("XCT", "top", "vss", *TRIM))
     out.append(".ends")
     text = "\n".join(out) + "\n"
     root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))

@@ -16,7 +16,8 @@ sys.path.insert(0, str(ROOT / "tools"))
 sys.path.insert(0, str(ROOT / "benches"))
 
 # PARAMETER KEYS
-# Every key of the file, SI units. i runs over the DAC bits 0 to 8, k over the Ron points.
+# Every key of the file, SI units. i runs over the DAC bits 0 to 8, k over the Ron points, m
+# over the points of the charge table.
 KEYS = {
     "vdd": "V, supply of the corner",
     "vref": "V, comparator reference",
@@ -26,7 +27,12 @@ KEYS = {
     "ron_vin_k": "V, input level of point k of the switch tables, rising with k",
     "ron_ohm_k": "ohm, switch resistance at ron_vin_k",
     "inject_v_k": "V, step of X as the switch opens, sampled at ron_vin_k",
-    "weight_i": "V, step of X when plate i rises from vss to vdd, switch open",
+    "charge_points": "count of points of the comparator input's charge table",
+    "charge_x_m": "V, level of X at point m of the charge table, rising with m",
+    "charge_bend_m": "C, charge that the idle comparator input takes from X at charge_x_m, less "
+                     "its line through vref with the slope at vref (c_top and the weights hold that)",
+    "weight_i": "V, step of X when plate i rises from vss to vdd, switch open, on a linear "
+                "array (the comparator input's bend taken out)",
     "trim_word": "trim word at which offset_v is measured (benches/trim_word.cir)",
     "offset_v": "V, comparator threshold on X minus vref at trim_word",
     "offset_step_v": "V per word, change of the offset with the trim word",
@@ -55,16 +61,25 @@ class MeasureError(RuntimeError):
     """A block simulation gave no value for a parameter."""
 
 
-def expected_keys(ron_points):
+def expected_keys(ron_points, charge_points):
     keys = []
     for key in KEYS:
         if key.endswith("_i"):
             keys += [f"{key[:-2]}_{i}" for i in range(BITS)]
         elif key.endswith("_k"):
             keys += [f"{key[:-2]}_{k}" for k in range(ron_points)]
+        elif key.endswith("_m"):
+            keys += [f"{key[:-2]}_{m}" for m in range(charge_points)]
         else:
             keys.append(key)
     return keys
+
+
+TABLES = ("ron_points", "charge_points")
+
+
+def table_sizes(values):
+    return [int(values.get(name, 0)) for name in TABLES]
 
 
 # PARAMETER FILE
@@ -95,20 +110,22 @@ def read_params(path):
         if name in values:
             raise ParamError(f"{path}:{number}: {name} given twice")
         values[name] = value
-    if "ron_points" not in values:
-        raise ParamError(f"{path}: no value for ron_points")
-    missing = [key for key in expected_keys(int(values["ron_points"])) if key not in values]
+    for name in TABLES:
+        if name not in values:
+            raise ParamError(f"{path}: no value for {name}")
+    missing = [key for key in expected_keys(*table_sizes(values)) if key not in values]
     if missing:
         raise ParamError(f"{path}: no value for {', '.join(missing)}")
     return values
 
 
 def write_params(path, values, source):
-    missing = [key for key in expected_keys(int(values.get("ron_points", 0))) if key not in values]
-    if missing or int(values.get("ron_points", 0)) < 2:
-        raise MeasureError(f"no value for {', '.join(missing) or 'ron_points'}")
+    missing = [key for key in expected_keys(*table_sizes(values)) if key not in values]
+    short = [name for name, size in zip(TABLES, table_sizes(values)) if size < 2]
+    if missing or short:
+        raise MeasureError(f"no value for {', '.join(missing + short)}")
     lines = [f"# {source}"]
-    for key in expected_keys(int(values["ron_points"])):
+    for key in expected_keys(*table_sizes(values)):
         value = float(values[key])
         if not math.isfinite(value):
             raise MeasureError(f"{key} is not finite")
@@ -143,6 +160,13 @@ def core_text(netlist):
 def noise_deck(header, netlist):
     fixture = (ROOT / "model" / "noise.cir").read_text()
     return "\n".join(["* caudal_sar model noise", header, netlist, core_text(netlist), fixture, ".end"])
+
+
+def charge_deck(header, netlist, low, high, ramp):
+    fixture = (ROOT / "model" / "input_charge.cir").read_text()
+    levels = f".param q_low={low:.6f} q_high={high:.6f} q_ramp={ramp:g}"
+    return "\n".join(["* caudal_sar model input charge", header, netlist, core_text(netlist), levels,
+                      fixture, ".end"])
 
 
 def blocks_deck(header, netlist):
@@ -242,7 +266,9 @@ class Blocks:
                    + [(18, 7, True)])
     STEPS = 19
 
-    def weights_and_energy(self, run):
+    def weights_and_energy(self, run, linear=None):
+        """Bit weights and DAC energies from the long transient. `linear(moved, x_from, x_to)`
+        gives the step that a linear array would make (linear_step), else the step is kept."""
         time, vdd = run["time"], self.vdd
         values = {}
         quiet = self.T_QUIET
@@ -265,7 +291,8 @@ class Blocks:
         for step, bit, rises in self.PLATE_STEPS:
             begin = self.T_BITS + step * self.T_HALF - guard
             end = begin + self.T_HALF
-            moved = at(time, run["x"], end) - at(time, run["x"], begin)
+            x_from, x_to = at(time, run["x"], begin), at(time, run["x"], end)
+            moved = x_to - x_from if linear is None else linear(x_to - x_from, x_from, x_to)
             drawn = vdd * (energy(time, run["vdd_dac#branch"], begin, end) - static["vdd_dac"] * self.T_HALF)
             steps[(bit, rises)].append((moved if rises else -moved, drawn))
         for bit in range(BITS):
@@ -297,6 +324,26 @@ class Blocks:
             self.session.command("destroy all")
         self.device._watch()
         return np.array(steps)
+
+    CHARGE_RAMP = 40e-6
+
+    def input_charge(self, low, high, deck_path):
+        """The idle core's input ramped from low to high (model/input_charge.cir): time, the
+        input node and the ramp source's current."""
+        session = self.session
+        session.command("delete all")
+        # The charge circuit replaces the front end in this session.
+        Path(deck_path).write_text(charge_deck(self.header, self.netlist, low, high, self.CHARGE_RAMP))
+        session.command(f"source {deck_path}")
+        stop = 2e-6 + self.CHARGE_RAMP + 0.5e-6
+        session.command(f"tran 20n {stop:g} 0 40n")
+        time = np.array(session.vector("time"))
+        v_in = np.array(session.vector("inp_q"))
+        current = np.array(session.vector("vramp_q#branch"))
+        session.command("destroy all")
+        if time[-1] < stop * (1 - 1e-6):
+            raise MeasureError(f"input charge run stopped at {time[-1]:.4g} s")
+        return time, v_in, current
 
     def ron(self, points):
         stop = 0.5 * self.vdd
@@ -357,6 +404,44 @@ class Blocks:
         return math.sqrt(variance)
 
 
+def charge_table(time, v_in, current, levels, vref, delta=5e-3):
+    """The charge that the input took from the ramp source (ngspice's source current is
+    negative when it delivers) at each level, as its bend about vref:
+    bend(v) = Q(v) - Q(vref) - Q'(vref)·(v - vref), with Q' from +-delta about vref.
+    The ramp runs either way. Returns Q'(vref) and the bends."""
+    time, v_in, current = np.asarray(time), np.asarray(v_in), -np.asarray(current)
+    if len(time) < 3 or len(time) != len(v_in) or len(time) != len(current):
+        raise MeasureError("input charge run has no usable trace")
+    charge = np.concatenate([[0.0], np.cumsum(np.diff(time) * 0.5 * (current[1:] + current[:-1]))])
+    # the ramp: each point beyond every earlier one, which drops the solver's ripple while
+    # the input waits at its first level
+    sign = 1.0 if v_in[-1] >= v_in[0] else -1.0
+    beyond = sign * v_in > np.maximum.accumulate(np.concatenate([[-np.inf], sign * v_in[:-1]]))
+    ramp_v, ramp_q = v_in[beyond][::int(sign)], charge[beyond][::int(sign)]
+    if len(ramp_v) < 3 or np.max(np.diff(ramp_v)) > 0.02:
+        raise MeasureError("the input did not move steadily through the charge ramp")
+    wanted = np.concatenate([np.asarray(levels, float), [vref - delta, vref + delta]])
+    if wanted.min() < ramp_v[0] or wanted.max() > ramp_v[-1]:
+        raise MeasureError(f"the ramp covered {ramp_v[0]:.3f} to {ramp_v[-1]:.3f} V, not "
+                           f"{wanted.min():.3f} to {wanted.max():.3f} V")
+
+    def q(v):
+        return np.interp(v, ramp_v, ramp_q)
+
+    slope = (q(vref + delta) - q(vref - delta)) / (2 * delta)
+    levels = np.asarray(levels, float)
+    bends = q(levels) - q(vref) - slope * (levels - vref)
+    return float(slope), bends
+
+
+def linear_step(moved, x_from, x_to, levels, bends, c_top):
+    """The step that X makes on a linear array from a step measured with the comparator's input
+    on X, by the charge kept on X: c_top·moved + bend(x_to) - bend(x_from) = c_top·linear.
+    The bend is linear between the table's points and held beyond its ends, as the model
+    reads it."""
+    return moved + (float(np.interp(x_to, levels, bends)) - float(np.interp(x_from, levels, bends))) / c_top
+
+
 def fit_decision_time(overdrives, times):
     """a and b of t = a - b ln(od) by least squares."""
     logs = np.log(np.asarray(overdrives))
@@ -364,7 +449,8 @@ def fit_decision_time(overdrives, times):
     return intercept, -slope
 
 
-def measure(header, netlist, vdd, vref, rsrc, fclk, noise_path, log=None, ron_points=7):
+def measure(header, netlist, vdd, vref, rsrc, fclk, noise_path, log=None, ron_points=7,
+            charge_points=25):
     """Every parameter at the deck's corner and sample; prints what each step found."""
     values = {"vdd": vdd, "vref": vref, "rsrc": rsrc}
     blocks = Blocks(header, netlist, vdd, vref, log)
@@ -404,14 +490,13 @@ def measure(header, netlist, vdd, vref, rsrc, fclk, noise_path, log=None, ron_po
     values["t_eval_s"] = float(np.mean([w["t_eval"] for w in windows[:2]]))
     overdrives = [abs(level - trip) for level in levels]
     values["t_dec_a_s"], values["t_dec_b_s"] = fit_decision_time(overdrives, [w["t_dec"] for w in windows])
-    values.update(blocks.weights_and_energy(run))
+    # The last run's plate moves give the weights once the input charge is known.
+    plates = run
     for overdrive, window in zip(overdrives, windows):
         print(f"decision: {window['t_dec'] * 1e9:.1f} ns at {overdrive * 1e3:g} mV, window "
               f"{window['t_eval'] * 1e9:.1f} ns")
     print(f"kickback: {kicks[0] * 1e3:+.3f} mV at +1 mV, {kicks[1] * 1e3:+.3f} mV at "
           f"{(levels[1] - trip) * 1e3:+.0f} mV, {kicks[2] * 1e3:+.3f} mV at {(base - trip) * 1e3:+.0f} mV")
-    print("weights: " + " ".join(f"{values[f'weight_{bit}'] / (vdd / 1024):.3f}" for bit in range(8, -1, -1))
-          + " LSB")
 
     # SWITCH AND TOP PLATE
     levels, resistance = blocks.ron(ron_points)
@@ -431,6 +516,29 @@ def measure(header, netlist, vdd, vref, rsrc, fclk, noise_path, log=None, ron_po
     t_int = windows[0]["t_int"]
     values["noise_v"] = blocks.noise(t_int, fclk / 16, noise_path)
     print(f"noise: {values['noise_v'] * 1e6:.1f} uV rms over 1/(2 x {t_int * 1e9:.1f} ns), .noise estimate")
+
+    # COMPARATOR INPUT CHARGE
+    # Over every level that X takes in a conversion: the input range and vref -+ VDD/4.
+    low = min(0.0, vref - vdd / 4) - 0.05
+    high = max(vdd / 2, vref + vdd / 4) + 0.05
+    points = np.linspace(low, high, charge_points)
+    ramp = blocks.input_charge(low - 0.02, high + 0.02, Path(noise_path).with_name("model_charge.sp"))
+    slope, bends = charge_table(*ramp, points, vref)
+    values["charge_points"] = charge_points
+    for j, (level, bend) in enumerate(zip(points, bends)):
+        values[f"charge_x_{j}"], values[f"charge_bend_{j}"] = level, bend
+    lsb = vdd / 1024
+    ends = [vref - vdd / 4 + (code + 0.5) * lsb for code in (32, 480)]
+    at_ends = np.interp(ends, points, bends) / c_top / lsb
+    print(f"input charge: {slope * 1e15:.2f} fF at vref; bend {at_ends[0]:+.3f} LSB at code 32, "
+          f"{at_ends[1]:+.3f} LSB at code 480 (of c_top)")
+
+    # DAC WEIGHTS AND ENERGY
+    # Each step of the long transient, with the input's bend taken out (linear_step).
+    values.update(blocks.weights_and_energy(
+        plates, lambda moved, x_from, x_to: linear_step(moved, x_from, x_to, points, bends, c_top)))
+    print("weights: " + " ".join(f"{values[f'weight_{bit}'] / lsb:.3f}" for bit in range(8, -1, -1))
+          + " LSB, linear array")
     return values
 
 

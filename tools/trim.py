@@ -11,6 +11,15 @@ NOMINAL_STEP = 2.43e-3
 # Trip points of the two words around vref must lie this many nominal steps apart.
 GAP_MIN, GAP_MAX = 0.5, 2.0
 
+# TESTER DEFAULTS
+# The guard is sized from the read noise (V rms; the extracted core's .noise estimate is 93 to
+# 143 uV over the corners): its reads sit three times that outside the last interval, where a
+# majority of three misreads fewer than once in 10^5. At two resolutions (40 uV) they sat
+# inside the noise and failed most good dies.
+READ_NOISE = 150e-6
+GUARD_SIGMAS = 3.0
+RESOLUTION = 50e-6
+
 
 class TrimFailure(Exception):
     """The die cannot be trimmed within 1 LSB; `word` is the nearest word the search reached."""
@@ -188,15 +197,18 @@ def bracket(device, vref, upper, step, resolution, reads=3, guard=None, center=N
     return above, below
 
 
-def trim(device, vref, lsb, reads=3, resolution=20e-6, step=NOMINAL_STEP, center=None,
-         retries=1, guard=None, window=0.3e-3):
+def trim(device, vref, lsb, reads=3, resolution=RESOLUTION, step=NOMINAL_STEP, center=None,
+         retries=1, guard=None, window=0.3e-3, noise=READ_NOISE):
     """Returns (word, residual in V): the better of the two words around the sign change.
 
     `center`, word 0's trip point if already measured, gives the search its first word and
     the bracket its windows. A search whose bracket fails its check is run once more over
     the whole range and windows; a die beyond either end of the range, or left with more
-    than 1 LSB, fails.
+    than 1 LSB, fails. The guard defaults to GUARD_SIGMAS times the read noise `noise`
+    (V rms), and to no less than two resolutions.
     """
+    if guard is None:
+        guard = max(GUARD_SIGMAS * noise, 2 * resolution)
     guess = None if center is None else int(math.floor((center - vref) / step)) + 1
     failure = None
     for attempt in range(retries + 1):
@@ -368,12 +380,16 @@ def main(argv=None):
     parser.add_argument("--vref", type=float, default=0.45)
     parser.add_argument("--vdd", type=float, default=1.8)
     parser.add_argument("--reads", type=int, default=3)
+    parser.add_argument("--noise", type=float, default=READ_NOISE,
+                        help="comparator read noise, V rms (.noise estimate); sizes the guard")
+    parser.add_argument("--resolution", type=float, default=RESOLUTION)
     args = parser.parse_args(argv)
     with open(args.ngspice) as handle:
         device = NgspiceDevice(handle.read(), args.vdd, vref=args.vref)
     lsb = args.vdd / 1024
     try:
-        word, residual = trim(device, args.vref, lsb, args.reads)
+        word, residual = trim(device, args.vref, lsb, args.reads, args.resolution,
+                              noise=args.noise)
     except (TrimFailure, ReadError) as failure:
         print(f"trim failed: {failure}")
         return 1

@@ -7,10 +7,18 @@ module caudal_sar_model_tb;
   localparam real SAMPLING = 4 * PERIOD;        // cycles 0 to 3
   localparam real TRIALS = 9 * PERIOD;          // cycles 4 to 12
   localparam real MARGIN = 100.0;               // probe this far either side of an edge
+  // start passes two flip-flops on the gated clock: the level that the edge opening cycle 14
+  // takes decides at the wrap. It is read 1 ps before that edge, where no stimulus moves it.
+  localparam real SEEN = 14 * PERIOD;
+  localparam real BEFORE_EDGE = 0.001;
   localparam int  RANDOM_CONVERSIONS = 300;
-  // Ramp 516, random 300, power-down 16 after the cut and 3 finished before it, start 4.
-  localparam int  CODES = 516 + RANDOM_CONVERSIONS + 19 + 4;
-  // Every wrap with start high: 515 and 299 in the streams, one in the start cases.
+  localparam int  PHASE_RISES = 48;
+  localparam int  PHASE_FALLS = 32;
+  // Ramp 516, random 300, power-down 16 after the cut and 3 finished before it, start 4, one
+  // for each start rising at a random phase; the falls add theirs as they go.
+  localparam int  CODES = 516 + RANDOM_CONVERSIONS + 19 + 4 + PHASE_RISES;
+  // Every wrap with start high: 515 and 299 in the streams, one in the start cases; the falls
+  // add theirs.
   localparam int  PERIODS = 515 + RANDOM_CONVERSIONS - 1 + 1;
 
   real        vin = 0.0;
@@ -109,9 +117,10 @@ module caudal_sar_model_tb;
   endtask
 
   // Sampling for four cycles, trials for nine, result from cycle 13; start seen high at the
-  // wrap restarts exactly one conversion later, start seen low leaves the counter idle.
+  // edge opening cycle 14 restarts exactly one conversion later, at the wrap, and start seen
+  // low there leaves the counter idle.
   task automatic check_sequence(input real t0, input int started);
-    logic start_at_wrap;
+    logic start_seen;
     #(SAMPLING - MARGIN);
     if (epoch != started) return;
     expect_state("end of sampling", 1, 0, 0);
@@ -124,19 +133,19 @@ module caudal_sar_model_tb;
     #(2 * MARGIN);
     if (epoch != started) return;
     expect_state("result", 0, 0, 1);
-    #(CONVERSION - SAMPLING - TRIALS - 2 * MARGIN);
+    #(SEEN - SAMPLING - TRIALS - MARGIN - BEFORE_EDGE);
     if (epoch != started) return;
-    start_at_wrap = start;
-    #(2 * MARGIN);
+    start_seen = start;
+    #(CONVERSION - SEEN + BEFORE_EDGE + MARGIN);
     if (epoch != started || pd !== 1'b0) return;
-    if (start_at_wrap === 1'b1) begin
+    if (start_seen === 1'b1) begin
       periods_checked++;
       if (last_smp_rise != t0 + CONVERSION || adc.smp !== 1'b1)
         fail("start held high gave no conversion exactly 80 us after the last");
-    end else if (start_at_wrap === 1'b0) begin
+    end else if (start_seen === 1'b0) begin
       expect_state("idle after the wrap", 0, 0, 1);
       if (adc.control.cycle !== 4'd15) fail($sformatf("idle counter at %0d, not 15", adc.control.cycle));
-    end else fail("start unknown at the wrap");
+    end else fail("start unknown at the edge opening cycle 14");
   endtask
 
   // STIMULUS
@@ -193,6 +202,8 @@ module caudal_sar_model_tb;
       #(PERIOD / 4);
       if (adc.gclk !== 1'b0) fail($sformatf("pd in cycle %0d: gclk runs in power-down", cycle));
       if (adc.control.cycle !== 4'd15) fail($sformatf("pd in cycle %0d: counter at %0d", cycle, adc.control.cycle));
+      if (adc.control.start_sync !== 2'b00)
+        fail($sformatf("pd in cycle %0d: start synchroniser at %b", cycle, adc.control.start_sync));
     end
     vin = v_next;
     #(0.3 * PERIOD) pd = 1'b0;
@@ -221,6 +232,9 @@ module caudal_sar_model_tb;
       expect_state("held result after start toggling", 0, 0, 1);
       if (code !== 9'(ideal_code(v))) fail($sformatf("held code %0d, expected %0d", code, ideal_code(v)));
       start = 1'b1;
+      repeat (2) @(posedge clk);
+      #1;
+      if (adc.smp !== 1'b0) fail("start reached the counter before its second flip-flop");
       @(posedge clk);
       #1;
       if (adc.smp !== 1'b1) fail("idle counter ignored start");
@@ -234,14 +248,97 @@ module caudal_sar_model_tb;
     repeat (4) @(posedge clk);
   endtask
 
+  // START AT RANDOM PHASES
+  // The host's start is asynchronous to clk. Rises come from idle with a result held, a third
+  // of them within 1 ns after a rising edge of clk and a third within 1 ns before one; the
+  // result must stay held with done high until the sampling edge, which comes more than two
+  // and less than three periods after start rises. Falls come late in a conversion, some
+  // within 1 ns of the edges opening cycles 13 to 15; check_sequence then expects another
+  // conversion exactly when start was still high at the edge opening cycle 14.
+  real latency_min = 1.0e9, latency_max = 0.0;  // periods
+  int  phase_seed = 11;
+  int  codes_added = 0, periods_added = 0;
+
+  // ns, 2 to 999 ps, never on an edge or the instant check_sequence reads start
+  function automatic real near_edge();
+    return $dist_uniform(phase_seed, 2, 999) / 1000.0;
+  endfunction
+
+  function automatic real rise_phase(input int k);
+    case (k % 3)
+      0: return near_edge();
+      1: return PERIOD - near_edge();
+      default: return $dist_uniform(phase_seed, 1, 4998) + near_edge();
+    endcase
+  endfunction
+
+  function automatic real fall_offset(input int k);
+    real edge_at;
+    edge_at = (13 + (k / 2) % 3) * PERIOD;
+    case (k % 4)
+      0: return edge_at - near_edge();
+      1: return edge_at + near_edge();
+      2: return SEEN + ((k % 8) < 4 ? -near_edge() : near_edge());
+      default: return 12.25 * PERIOD + $dist_uniform(phase_seed, 0, 3499) / 1000.0 * PERIOD + near_edge();
+    endcase
+  endfunction
+
+  task automatic start_rise_at(input real phase, input real v);
+    real t_rise, latency;
+    logic [8:0] held;
+    vin = v;
+    @(posedge clk);
+    #(phase);
+    if (done !== 1'b1 || adc.smp !== 1'b0) fail("start at a random phase: no result held before it");
+    held = code;
+    start = 1'b1;
+    t_rise = $realtime;
+    fork : until_sampling
+      @(posedge adc.smp) disable until_sampling;
+      forever @(negedge clk)
+        if (done !== 1'b1 || code !== held)
+          fail($sformatf("start %0.3f ns after an edge: result dropped before the sampling edge", phase));
+    join
+    latency = ($realtime - t_rise) / PERIOD;
+    if (latency < latency_min) latency_min = latency;
+    if (latency > latency_max) latency_max = latency;
+    if (latency <= 2.0 || latency >= 3.0)
+      fail($sformatf("start %0.3f ns after an edge: sampling began %0.4f periods later", phase, latency));
+    @(negedge adc.smp);
+    #(PERIOD / 4) start = 1'b0;
+    @(posedge done);
+    repeat (4) @(posedge clk);
+  endtask
+
+  task automatic start_fall_at(input real offset, input real v);
+    real t0;
+    logic another;
+    vin = v;
+    settle_to_quarter();
+    start = 1'b1;
+    @(posedge adc.smp);
+    t0 = $realtime;
+    #(offset) start = 1'b0;
+    another = offset > SEEN;
+    codes_added += 1 + another;
+    periods_added += another;
+    #(t0 + CONVERSION + MARGIN - $realtime);
+    if (another) wait_done($sformatf("start falling %0.3f ns after the edge opening cycle 14", offset - SEEN));
+    repeat (4) @(posedge clk);
+  endtask
+
   // WATCHDOG
-  // The whole sequence is about 68 ms of simulated time. A controller that never gets there
+  // The whole sequence is about 79 ms of simulated time. A controller that never gets there
   // is one more failure, and the figures are printed as they stand.
   task automatic report;
-    if (codes_checked < CODES) fail($sformatf("only %0d of %0d codes checked", codes_checked, CODES));
-    if (periods_checked < PERIODS) fail($sformatf("only %0d of %0d periods checked", periods_checked, PERIODS));
+    if (codes_checked != CODES + codes_added)
+      fail($sformatf("%0d codes checked, %0d expected", codes_checked, CODES + codes_added));
+    if (periods_checked != PERIODS + periods_added)
+      fail($sformatf("%0d periods checked, %0d expected", periods_checked, PERIODS + periods_added));
     $display("codes_checked = %0d", codes_checked);
     $display("periods_checked = %0d", periods_checked);
+    $display("start_latency_min_periods = %0.6f", latency_min);
+    $display("start_latency_max_periods = %0.6f", latency_max);
     $display("failures = %0d", failures);
   endtask
 
@@ -297,6 +394,12 @@ module caudal_sar_model_tb;
     // START TOGGLED INSIDE A CONVERSION
     toggle_start(vref + 101.5 * lsb, 1'b0);
     toggle_start(vref - 77.5 * lsb, 1'b1);
+
+    // START AT RANDOM PHASES
+    for (int k = 0; k < PHASE_RISES; k++)
+      start_rise_at(rise_phase(k), vref + (k - 23.5) * 9.7 * lsb);
+    for (int k = 0; k < PHASE_FALLS; k++)
+      start_fall_at(fall_offset(k), vref - (k - 15.5) * 13.3 * lsb);
 
     report();
     $finish;
