@@ -23,7 +23,7 @@ STEP_LIMIT = 2e-9
 INPUTS = ["spice/*.spice", "rtl/*.sv", "benches/function.sp", "benches/convert.sp",
           "benches/function_kit.sp", "benches/adc_*.cir", "benches/trim_word.cir",
           "build/sar_ctrl.json", "signoff/caudal_sar.toml", "signoff/caudal_sar.limits.toml",
-          "layout/sar_core.tcl"]
+          "layout/*.tcl"]
 
 # The kit-cell conversion is not a CI bench: a configuration of its own adds it.
 KIT_CONFIG = """include = "signoff/caudal_sar.toml"
