@@ -120,62 +120,38 @@ crossings: logic netlists layout
 	$(PYTHON) tools/crossings.py --jobs 4
 
 # LAYOUT
-# sar_core drawn by Magic from its netlist (sizes read at run time); the GDS is build output.
-# The PNG in doc/ is committed: make doc/sar_core_layout.png after a layout change.
+# The drawn blocks: sar_core by Magic from its netlist (sizes read at run time), the switch and
+# the DAC by coordinates. The GDS files are build output.
 MAGIC     ?= magic
 KLAYOUT_PY ?= $(PYTHON_EXE)
+MAGICRC   := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CORE_GDS  := $(BUILD)/layout/sar_core.gds
+SWITCH_GDS := $(BUILD)/layout/sar_switch.gds
+DAC_GDS   := $(BUILD)/layout/sar_dac.gds
 
 .PHONY: layout
-layout: $(CORE_GDS)
+layout: $(CORE_GDS) $(SWITCH_GDS) $(DAC_GDS)
 
-$(CORE_GDS): layout/sar_core.tcl spice/sar_core.spice spice/sar_cmp.spice spice/sar_bias.spice
+# Each drawn block from its own script, which prints "NAME: " with its size when it is done.
+$(BUILD)/layout/%.gds: layout/%.tcl
 	@mkdir -p $(BUILD)/layout; rm -f $@
-	$(MAGIC) -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
-		layout/sar_core.tcl < /dev/null > $(BUILD)/layout/sar_core.log 2>&1 \
-		|| { tail -20 $(BUILD)/layout/sar_core.log; exit 1; }
-	@grep -q "^sar_core: " $(BUILD)/layout/sar_core.log || { tail -20 $(BUILD)/layout/sar_core.log; exit 1; }
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > $(BUILD)/layout/$*.log 2>&1 \
+		|| { tail -20 $(BUILD)/layout/$*.log; exit 1; }
+	@grep -q "^$*: " $(BUILD)/layout/$*.log || { tail -20 $(BUILD)/layout/$*.log; exit 1; }
 
+$(CORE_GDS): spice/sar_core.spice spice/sar_cmp.spice spice/sar_bias.spice
+
+# The plots in doc/ are committed: make doc/NAME_layout.png after a layout change.
 doc/sar_core_layout.png: $(CORE_GDS) layout/plot_layout.py
 	$(KLAYOUT_PY) layout/plot_layout.py $< $@ 700
-
-CLEAN += $(CORE_GDS) $(BUILD)/layout/sar_core.log
-
-# The sampling switch, drawn by coordinates in layout/sar_switch.tcl.
-# make doc/sar_switch_layout.png after a layout change.
-SWITCH_GDS := $(BUILD)/layout/sar_switch.gds
-
-layout: $(SWITCH_GDS)
-
-$(SWITCH_GDS): layout/sar_switch.tcl
-	@mkdir -p $(BUILD)/layout; rm -f $@
-	$(MAGIC) -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
-		layout/sar_switch.tcl < /dev/null > $(BUILD)/layout/sar_switch.log 2>&1 \
-		|| { tail -20 $(BUILD)/layout/sar_switch.log; exit 1; }
-	@grep -q "^sar_switch: " $(BUILD)/layout/sar_switch.log || { tail -20 $(BUILD)/layout/sar_switch.log; exit 1; }
 
 doc/sar_switch_layout.png: $(SWITCH_GDS) layout/plot_layout.py
 	$(KLAYOUT_PY) layout/plot_layout.py $< $@ 300
 
-CLEAN += $(SWITCH_GDS) $(BUILD)/layout/sar_switch.log
-
-# The DAC: binary array, ring, shunt strips and drivers drawn by coordinates in layout/sar_dac.tcl.
-# make doc/sar_dac_layout.png after a layout change.
-DAC_GDS := $(BUILD)/layout/sar_dac.gds
-
-layout: $(DAC_GDS)
-
-$(DAC_GDS): layout/sar_dac.tcl
-	@mkdir -p $(BUILD)/layout; rm -f $@
-	$(MAGIC) -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
-		layout/sar_dac.tcl < /dev/null > $(BUILD)/layout/sar_dac.log 2>&1 \
-		|| { tail -20 $(BUILD)/layout/sar_dac.log; exit 1; }
-	@grep -q "^sar_dac: " $(BUILD)/layout/sar_dac.log || { tail -20 $(BUILD)/layout/sar_dac.log; exit 1; }
-
 doc/sar_dac_layout.png: $(DAC_GDS) layout/plot_layout.py
 	$(KLAYOUT_PY) layout/plot_layout.py $< $@ 500
 
-CLEAN += $(DAC_GDS) $(BUILD)/layout/sar_dac.log
+CLEAN += $(CORE_GDS) $(SWITCH_GDS) $(DAC_GDS) $(BUILD)/layout/*.log
 
 # PLOTS
 # Datasheet plots in doc/ and their sources in doc/plots.md, outside CI: the trim sweep at

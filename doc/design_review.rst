@@ -3,9 +3,11 @@ Design review
 
 We reviewed the plan before the first circuit existed (R1 to R8, by hand calculation only),
 and a second reading of the plan added S1. The first landed circuit was then reviewed with
-its failing conversions re-run and read edge by edge (D1 to D8). Each line below gives the
-failing case, its severity, the fix, and the test or run that covers it. Unless a line says
-otherwise, figures come from the signoff run that the README's results table names.
+its failing conversions re-run and read edge by edge (D1 to D8). The ADC that first met every
+row was reviewed by reading and by seeded scripts (E1 to E7), and the plan for the drawn macro
+by reading and arithmetic (M1 to M5). Each line below gives the failing case, its severity,
+the fix, and the test or run that covers it. Unless a line says otherwise, figures come from
+the signoff runs that the README's results table names.
 
 .. list-table::
    :header-rows: 1
@@ -157,3 +159,117 @@ otherwise, figures come from the signoff run that the README's results table nam
      - documents moved to doc/; this table is doc/design_review.rst
      - this file
      - closed
+   * - E1
+     - The trim procedure's defaults (20 uV bisection, 40 uV guard) fail 117 of 200 good dies
+       once 110 uV rms of comparator noise is in the reads
+     - good dies rejected on the tester
+     - defaults of ``trim()`` and the command line: 50 uV resolution, read noise 150 uV rms
+       (``--noise``), guard three times the read noise (450 uV), majority of three reads
+     - tests/test_trim.py calls the defaults on 200 seeded noisy dies at 0, 110 and 150 uV rms
+       and prints the counts
+     - closed: no good die fails at any of the three levels and none passes more than one word
+       off (0, 2 and 3 pass one word off); the old defaults fail 137 and 140 of the same dies
+       at 110 and 150 uV
+   * - E2
+     - start within a few tenths of a nanosecond of the gated-clock edge that ends cycle 15
+       splits go: the counter starts and the register, smp and done do not
+     - about one conversion in 10^4 from the last result, with done high through it
+     - start through two flip-flops on the gated clock, cleared in pd; go from the second; the
+       flow's constraints take start as asynchronous (false path into the first flop)
+     - ``logic`` (48 start rises at seeded phases, a third within 1 ns after and a third within
+       1 ns before a rising edge); tests/test_logic_reset.py checks the synchroniser's netlist
+     - closed: the bench reads 0 failures over 936 codes; the RTL without the synchroniser
+       fails it 84 times and a one-flop synchroniser 72 times; reset test and pd_current met;
+       flow slack unchanged (0.593 ns slow, 0.108 ns fast); start's latency is in
+       doc/datasheet.md (doc/failures/logic-start-unsynchronised.md)
+   * - E3
+     - X's only wiring term is a 20 fF estimate, where the array's straps alone carry about
+       115 fF; the gain rises 1.1 LSB per 100 fF at code 480
+     - dc_codes at fast code 480 could read 482 or 483 on silicon
+     - the DAC drawn (layout/sar_dac.tcl) and simulated extracted in every bench; the shunt
+       refit on the extracted array to the old gain
+     - ``dac_weights`` in signoff/sar_dac.toml (DNL of 20 samples, X's wiring printed);
+       ``convert`` (dc_codes, model_agree) with the DAC extracted
+     - closed: X's extracted wiring is 249.5 fF, of which 133.9 fF to vss and 115.7 fF from
+       each unit's contact to its own plate, which steps with the unit and is part of its
+       weight; the shunt is 502.1 Cu and the gain moved under 0.1 LSB at code 480 at every
+       corner (doc/failures/dac-shunt-refit.md); DNL 0.25 LSB worst of 20 samples
+   * - E4
+     - The README's run-time table sums wall times of runs that shared eight cores and calls
+       them CPU times
+     - CI's budget misread by about half
+     - every run prints its processes' own CPU time (tools/run_cpu.py, user and system from
+       the kernel); each configuration's wall time and the core count kept apart
+       (tools/signoff_all.sh)
+     - the README's run-time table, written by tools/results_table.py from one clean-clone run
+     - closed
+   * - E5
+     - The model leaves out the bend of the comparator input's charge on X, 0.31 to 0.41 LSB
+       at codes 32 and 480
+     - the datasheet's INL understated; model_agree at its 1 LSB limit
+     - the model keeps the charge on X at every plate move with the bend table that its block
+       simulations measure at the run's corner (model/input_charge.cir)
+     - ``make transitions``: the inputs of four code transitions bisected on the transistors
+       and on the model (doc/transitions.md)
+     - closed: see doc/transitions.md for each transition against the model
+       (doc/failures/model-input-charge.md)
+   * - E6
+     - layout/sar_core.tcl reads the netlist and routes by a channel algorithm; integ_p and
+       integ_n differ by 1.6 fF and nbias couples 1.09 fF into integ_n against 0.28 fF into
+       integ_p
+     - systematic offset spent from the trim range; a layout nobody drew
+     - the core redrawn by intent, each net by name, matched nodes routed as mirror images
+     - sar_core.toml DRC, LVS and noise; the matched pairs' capacitances side by side
+     - open: the core's redraw is the next step; the DAC and switch scripts drawn here read no
+       netlist and route nothing
+   * - E7
+     - With bypass on, the power deck on a copy of the top level with split supplies read
+       codes 255 and 251
+     - any change to the matrix can flip a code that CI does not see
+     - no bypass in any deck where a latch closes (function, convert, power, cmp_resolve, the
+       front end); the power deck runs on the split copy and its codes must equal the reference
+     - project row reference_power; the rerun at 015a38e (doc/failures/whole-adc-bypass-latch.md)
+     - closed: at 015a38e the split copy read 255 and 251 with bypass and 255 twice without it
+       (1.0815 uW, the figure of the unsplit deck)
+   * - M1
+     - CTS puts a root buffer on clk, which toggles in power-down once the routed netlist is in
+       the pd_current bench
+     - pd current about 38 nA against 20 nA
+     - the clock tree starts at the clock gate's output; the routed netlist checked for cells
+       on clk
+     - ``pd_current`` on the routed netlist
+     - open: the routed controller enters the transistor benches in the next step
+   * - M2
+     - Zero-volt sources for the power split inside spice/caudal_sar.spice would fail the
+       macro's LVS
+     - no LVS of the macro
+     - the power deck simulates a copy written by tools/split_supplies.py;
+       spice/caudal_sar.spice stays free of sources
+     - tests/test_split_supplies.py (the copy equals the top level apart from its sources);
+       ``power`` prints each block's share
+     - closed for the split; the macro's LVS on the unchanged netlist comes with the top level
+   * - M3
+     - At Magic's stated 2 to 3 minutes per 256 MIM units, the DAC's extraction would add 8 to
+       12 minutes before every whole-ADC bench, and the configurations ran one after another
+     - CI past 30 minutes
+     - Magic timed on the drawn array first; one ring of unit dummies and the rest of the shunt
+       in 52 strips (665 MIM devices); the configurations started at once, the longest first
+     - the README's run-time table: each configuration's wall time and the longest chain
+     - closed: Magic extracted a 612-unit trial array in 2.2 s and signoff's whole DAC check
+       takes under a minute, so the chain is the slowest whole-ADC run; CI's wall time is in
+       the README
+   * - M4
+     - The flow sizes the controller's die by utilisation and places pins freely, so fixed
+       segments in the top level end on nothing after any RTL change
+     - the macro's LVS breaks with every synthesis
+     - DIE_AREA, CORE_AREA and a pin-constraints file in the flow's configuration
+     - the macro's LVS after a change to the RTL
+     - open: the top level is drawn in a later step
+   * - M5
+     - The LEF obstructs only the layers drawn, so metal5 can be routed over X's metal4 straps
+       (9.2 fF from one crossing wire, 0.46 LSB for each of its edges)
+     - codes moved by the integrator's routing
+     - the LEF obstructs every routing layer, metal5 included, over the analog blocks; the
+       datasheet states the keep-out
+     - the LEF's OBS on met5
+     - open: the LEF comes with the top level in a later step

@@ -26,11 +26,13 @@ def test_missing_key_fails(tmp_path):
         model_params.read_params(path)
 
 
-def test_missing_ron_point_fails(tmp_path):
-    text = IDEAL.read_text().replace("ron_points = 2", "ron_points = 3")
-    path = tmp_path / "ron.params"
+@pytest.mark.parametrize("count, missing", [("ron_points", "ron_vin_2"),
+                                            ("charge_points", "charge_x_2")])
+def test_missing_table_point_fails(tmp_path, count, missing):
+    text = IDEAL.read_text().replace(f"{count} = 2", f"{count} = 3")
+    path = tmp_path / "table.params"
     path.write_text(text)
-    with pytest.raises(model_params.ParamError, match="ron_vin_2"):
+    with pytest.raises(model_params.ParamError, match=missing):
         model_params.read_params(path)
 
 
@@ -77,14 +79,6 @@ def test_crossing_and_energy():
         model_params.crossing(time, trace, 2.0, 0.0, rising=True)
     # a source delivering 1 A reads -1 A in ngspice
     assert model_params.energy([0.0, 2.0], [-1.0, -1.0], 0.0, 2.0) == pytest.approx(2.0)
-
-
-def test_missing_charge_point_fails(tmp_path):
-    text = IDEAL.read_text().replace("charge_points = 2", "charge_points = 3")
-    path = tmp_path / "charge.params"
-    path.write_text(text)
-    with pytest.raises(model_params.ParamError, match="charge_x_2"):
-        model_params.read_params(path)
 
 
 # A ramp whose input takes Q(v) = C0 (v - vref) + K (v - vref)^3: the bend is the cubic alone.

@@ -152,8 +152,12 @@ def write_doc(path, rows):
              "# Model linearity", "",
              "INL and DNL of the real-number model (model/caudal_sar.sv), from a slow-ramp code histogram "
              f"with at least {MIN_HITS} hits a code on average. Each corner's parameters come from the "
-             "`model` bench's block simulations at that corner, without mismatch, with the core extracted "
-             "and the other blocks as schematics. The comparator noise in the model is a .noise estimate. "
+             "`model` bench's block simulations at that corner, without mismatch, with the core, the DAC and "
+             "the switch extracted and the window timer as a schematic. The model includes the measured "
+             "bit weights, the switch's resistance and charge injection against input level, the "
+             "comparator's trip point at the nominal trim word, its decision time and kickback, and the "
+             "bend of the comparator input's charge on X. The comparator noise in the model is a .noise "
+             "estimate. "
              "These are model figures, not transistor figures.", "",
              "| corner | VDD (V) | codes | mean hits | DNL min (LSB) | DNL max (LSB) | INL min (LSB) | INL max (LSB) | missing codes |",
              "|---|---|---|---|---|---|---|---|---|"]

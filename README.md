@@ -38,13 +38,13 @@ with vref = 0.45 V from the host. The zero therefore moves with the supply: 0 V 
 
 | block | file | contents |
 |---|---|---|
-| sar_switch | spice/sar_switch.spice | transmission gate, NMOS W/L 67, low-Vt PMOS, own inverter |
-| sar_dac | spice/sar_dac.spice (tools/gen_dac.py) | 3 x 3 um cap_mim_m3_1 units, 2^i per bit, dummy, 502-unit shunt (512 with the parasitic on X), one inverter a bit |
+| sar_switch | spice/sar_switch.spice, layout/sar_switch.tcl | transmission gate, NMOS W/L 67, low-Vt PMOS in two fingers, own inverter; drawn with X on metal4 at the edge facing the DAC (doc/sar_switch_layout.png) |
+| sar_dac | spice/sar_dac.spice (tools/gen_dac.py), layout/sar_dac.tcl | 3 x 3 um cap_mim_m3_1 units, 2^i per bit and a dummy in a 32 x 16 common-centroid core, a ring of 100 unit dummies and 52 shunt strips (502.1 units with X's extracted wiring), one inverter a bit at the edge (doc/sar_dac_layout.png) |
 | sar_cmp | spice/sar_cmp.spice (trim array by tools/gen_cmp_trim.py) | StrongARM with PMOS gating pair, rst_n reset, starved output buffers, le-gated set/reset latch of kit NAND2 cells, 31-element steered trim array |
 | sar_bias | spice/sar_bias.spice | 50 nA diode, pd pin switch and nbias clamp |
 | sar_core | spice/sar_core.spice, layout/sar_core.tcl | sar_cmp and sar_bias drawn as one block in Magic: common-centroid input pair with dummies, the bias diode among the ten tail units, halves mirrored about the pair's axis, guard rings (doc/sar_core_layout.png) |
 | sar_delay | spice/sar_delay.spice | current-starved precharge and window timers on nbias, hold delay |
-| sar_logic | rtl/sar_ctrl.sv, synthesised by the Makefile | 16-cycle sequencer, SAR register, kit clock gate at the clock root; kit-cell transistors in `power` and `pd_current`, the synthesised netlist in Icarus through d_cosim in `function` and `convert` |
+| sar_logic | rtl/sar_ctrl.sv, synthesised by the Makefile | 16-cycle sequencer, SAR register, start synchroniser, kit clock gate at the clock root; kit-cell transistors in `power` and `pd_current`, the synthesised netlist in Icarus through d_cosim in `function` and `convert` |
 | caudal_sar | spice/caudal_sar.spice | top level, C_ref and wire estimates |
 | model | model/caudal_sar.sv | real-number model of the whole ADC around the RTL controller, parameters from block simulations |
 | layout of sar_logic | flow/ | the controller through the stock OpenROAD flow (doc/sar_ctrl_layout.png) |
@@ -58,7 +58,7 @@ with vref = 0.45 V from the host. The zero therefore moves with the supply: 0 V 
 | vref | in | 0.45 V comparator reference, decoupled on the macro |
 | ibias | in | 50 nA into the bias diode |
 | clk | in | 200 kHz, 50 % duty |
-| start | in | examined at the end of cycle 15; held high gives one conversion every 80 us |
+| start | in | through two flip-flops on the gated clock; its level at the edge that opens cycle 14 decides at the wrap; held high gives one conversion every 80 us |
 | pd | in | 1 = power-down and reset (asynchronous); clock gated, ibias pin opened |
 | trim4..trim0 | in | two's-complement offset trim word, -16 to +15 |
 | code8..code0 | out | result, valid while done = 1 |
@@ -161,12 +161,14 @@ Magic, KLayout, OpenROAD with OpenROAD-flow-scripts under `FLOW_HOME`, Python 3 
 NumPy, and the sky130A kit under `PDK_ROOT`. The main job and
 the tests are:
 
-    make signoff    # builds the logic, the core's layout, then `signoff run` on every configuration in signoff/
+    make signoff    # builds the logic and the layouts, then `signoff run` on every configuration in signoff/ at once
     make test       # builds, checks the generated netlists and the kit-cell list, runs the Python tests
 
-`make check` runs both, and is what CI (`.ci/run`) calls. Only a run whose last line is
+`make check` runs both, and is what CI (`.ci/run`) calls. `make signoff` starts the four
+configurations at once, the models configuration first (tools/signoff_all.sh), and prints each
+run's log in turn (build/ci/NAME.log) with the wall times. Only a run whose last line is
 `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed is
-listed in `signoff/pending`, which CI prints before the run.
+listed in `signoff/pending`, which CI prints before the runs.
 
 One bench at one corner, while designing:
 
@@ -175,10 +177,11 @@ One bench at one corner, while designing:
 Longer runs outside CI, each writing a committed record:
 
     make reference  # whole-ADC codes at a 2 ns step limit, every corner (doc/reference_codes.md)
+    make transitions  # four code transitions bisected on the transistors and on the model (doc/transitions.md)
     make crossings  # each block's shortest bench at the crossings of the ranges (doc/crossings.md)
     make linearity  # the model's INL and DNL at each corner (doc/model_linearity.md)
     make plots      # the datasheet's plots in doc/, with their runs in doc/plots.md
-    make layout     # the core's GDS in build/layout; make doc/sar_core_layout.png redraws the plot
+    make layout     # the drawn blocks' GDS in build/layout; make doc/sar_core_layout.png (sar_dac, sar_switch) redraws a plot
     make flow       # the controller through the stock OpenROAD flow in build/flow
     make logic-bench  # the controller's reset test and its self-checking bench around the model
 

@@ -29,7 +29,7 @@ transistors.
 | vref | in | 0.45 V comparator reference, decoupled on the macro by 2.1 pF |
 | ibias | in | 50 nA into the bias mirror's diode |
 | clk | in | 200 kHz, 50 % duty |
-| start | in | examined at the end of cycle 15; held high gives one conversion every 80 us |
+| start | in | asynchronous; through two flip-flops on the gated clock, its level at the edge that opens cycle 14 decides at the wrap; held high gives one conversion every 80 us |
 | pd | in | 1 = power-down and controller reset (asynchronous); the clock is gated and the ibias pin opened |
 | trim4..trim0 | in | two's-complement offset trim word, -16 to +15, held by the host |
 | code8..code0 | out | conversion result, valid while done = 1 |
@@ -107,11 +107,23 @@ slow without mismatch (54.34 dB) in doc/model_spectrum.png; doc/plots.md names t
 
 A conversion takes 16 clock cycles (80 us at 200 kHz). Cycles 0 to 3 sample the input with the
 register at mid-code, bit 8 is decided in cycle 4 and bit 0 in cycle 12, the result is loaded
-into code8..code0 with done = 1 in cycle 13, and cycles 14 and 15 are idle. Start is examined
-at the clock edge that ends cycle 15, so start held high gives exactly one conversion every
-80 us (12.5 kS/s); the `power` bench read 80 us between two conversions. After pd falls the
-clock gate opens at the third rising clock edge; in the `function` bench, with pd released at
-0.2 us and the clock's first rise at 0.5 us, the first conversion starts at 10.5 us.
+into code8..code0 with done = 1 in cycle 13, and cycles 14 and 15 are idle. The start pin is
+asynchronous: it passes two flip-flops on the gated clock, which pd clears, and the counter,
+the register, smp and done all take the synchronised level. Its level at the edge that opens
+cycle 14 decides at the wrap, so start held high gives exactly one conversion every 80 us
+(12.5 kS/s); the `power` bench read 80 us between two conversions.
+
+| Start timing | Value | Source |
+|---|---|---|
+| start rising to the sampling edge (smp rising), idle controller | more than 2 and at most 3 clock periods (10 to 15 us) | RTL bench, 48 rises at seeded phases |
+| start rising to the end of sampling (smp falling) | 6 to 7 clock periods | same |
+| shortest start pulse | 1 clock period | design |
+| pd falling to the first sampling edge, start held high | 20.3 us (the clock gate opens at the third rising edge, the synchroniser takes two more) | `function` bench |
+
+The logic bench drives start at seeded random phases against clk, a third of its rises within
+1 ns after a rising edge and a third within 1 ns before one, and checks every conversion's code
+and done (0 failures in 936 codes); the same bench fails the controller without the
+synchroniser 84 times.
 
 Each decision's window opens on the clock's fall: the comparator's supply is switched on for a
 precharge, then it evaluates until the window timer ends the window, at least 300 ns before the
@@ -147,6 +159,31 @@ end.
 The script exits non-zero, and the die fails trim, when the residual exceeds 1 LSB
 (1.76 mV at 1.8 V), when the search ends at -16 or +15 without the decision changing sign,
 when the bracket check fails twice, or when a reading is missing or is not a decision.
+
+The reads carry the comparator's noise, so the bisection stops at a resolution and reads one
+guard point on either side of the final interval, which must agree with it. The script's
+defaults are sized for a noisy die:
+
+| Setting | Default | Option |
+|---|---|---|
+| bisection resolution | 50 uV | `--resolution` |
+| read noise assumed | 150 uV rms (the drawn core's .noise estimate is 93 to 143 uV over the corners) | `--noise` |
+| guard outside the final interval | 3 x read noise = 450 uV, at least two resolutions | set by `--noise` |
+| reads a decision | majority of 3 | `--reads` |
+
+With these defaults, 200 seeded simulated dies a noise level (offsets uniform within +-6 mV,
+tests/test_trim.py, in every CI run) give:
+
+| Read noise | Good dies failing trim | Passing one word off | Passing more than one word off |
+|---|---|---|---|
+| 0 uV rms | 0 | 0 | 0 |
+| 110 uV rms | 0 | 2 | 0 |
+| 150 uV rms | 0 | 3 | 0 |
+
+A die that passes one word off is one whose two best words' trip points lie within the noise
+of equal distance from vref; every die's true residual stayed within 1 LSB (1.26 mV worst in
+the same test). The earlier defaults, a
+20 uV resolution and a 40 uV guard, failed 137 and 140 of the same 200 dies at 110 and 150 uV.
 
 ### Trim figures
 
@@ -283,12 +320,25 @@ doc/plots.md.
 | doc/model_spectrum.png | output spectrum of the SNDR record, slow corner without mismatch | model |
 | doc/power_split.png | energy per conversion of the analog blocks, typical | model, from block simulations |
 | doc/sar_core_layout.png | drawn core | layout |
+| doc/sar_dac_layout.png | drawn capacitor array with its drivers | layout |
+| doc/sar_switch_layout.png | drawn sampling switch | layout |
 | doc/sar_ctrl_layout.png | controller after the OpenROAD flow | routed layout |
 
 ## Layout
 
-The drawn core (comparator, trim array and bias mirror, 10,259 um2) is shown in
-doc/sar_core_layout.png. Its input pair is common-centroid with dummies, the trim elements are
-mirrored about the pair's axis, and the bias diode stands among the ten tail units. It passes
-the kit's DRC and LVS and is extracted with its capacitances (`signoff run
-signoff/sar_core.toml` at 344ebeb, SIGNOFF PASS).
+Three blocks are drawn, each by a short Magic script in layout/ that places its devices by
+coordinates and draws each net by name, and each passes the kit's DRC (Magic and KLayout),
+matches its schematic in LVS and is simulated from its extraction in every bench.
+
+| Block | Size | Drawing | Plot |
+|---|---|---|---|
+| sar_core (comparator, trim array, bias mirror) | 10,259 um2 | input pair common-centroid with dummies, trim elements mirrored about the pair's axis, the bias diode among the ten tail units | doc/sar_core_layout.png |
+| sar_dac (array, shunt, drivers) | 164.6 x 153.6 um | 32 x 16 units of 3 x 3 um, each bit's units point-symmetric about the core's centre with bit 0 and the dummy at it; one ring of unit dummies; 52 shunt strips above; each unit's top plate contacted at its edge onto a metal4 strap in the column gap, no metal4 over any MIM; X on one metal4 spine from the left edge (switch) to the right (comparator); bit lines on metal2 under the columns; the nine inverters in a row at the bottom edge | doc/sar_dac_layout.png |
+| sar_switch | 7.5 x 19.5 um | NMOS (one 10 um finger) and low-Vt PMOS (two 5 um fingers) in one column, X on metal4 at the west edge facing the DAC's spine | doc/sar_switch_layout.png |
+
+X's extracted wiring in the DAC is 249.5 fF: 133.9 fF to vss (mostly the straps' fringe) and
+115.7 fF from each unit's contact and strap to its own bottom plate (0.226 fF a unit), which
+steps with the unit and so belongs to its weight. The shunt is sized on the extracted array
+so that the gain is where the schematic's was (doc/failures/dac-shunt-refit.md). The DAC's
+own row, the DNL from the bit weights measured on the extracted array over 20 seeded mismatch
+samples, is in the results below.
