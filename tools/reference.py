@@ -28,9 +28,11 @@ INPUTS = ["spice/*.spice", "rtl/*.sv", "benches/function.sp", "benches/convert.s
 # The kit-cell conversion is not a CI bench: a configuration of its own adds it.
 KIT_CONFIG = """include = "signoff/caudal_sar.toml"
 
+# The kit-cell conversion at 2 ns takes most of an hour on a loaded machine.
 [[bench]]
 name = "function_kit"
 deck = "benches/function_kit.sp"
+minutes = 90
 
 [[spec]]
 name = "function_kit"

@@ -125,10 +125,10 @@ def run_trim(vref):
 def run_sweep(vref):
     deck = front_end_deck()
     log = Path(os.environ.get("SIGNOFF_DIR", ".")) / "ngspice.log"
-    # A step is the difference of two trips: the sweep reads at a 10 ns step limit, whose
-    # decisions do not flip back and forth near a trip as 20 ns ones can.
+    # A step is the difference of two trips: the sweep reads at a 5 ns step limit. At 10 ns,
+    # without bypass, single trips scattered by 0.1 to 0.2 mV (doc/failures/trim-sweep-read-scatter.md).
     device = procedure.NgspiceDevice(deck, float(os.environ["SIGNOFF_VDD"]), log,
-                                     max_step="10n", vref=vref)
+                                     max_step="5n", vref=vref)
     trips = procedure.sweep(device, vref)
     for word, trip in trips.items():
         label = f"m{-word}" if word < 0 else f"p{word}"
