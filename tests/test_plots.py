@@ -139,3 +139,34 @@ def test_linearity_tree(tmp_path):
     data.unlink()
     with pytest.raises(plots.PlotError, match="missing"):
         plots.linearity_tree(doc, tmp_path)
+
+
+def cells_file(tmp_path, extracted):
+    lines = []
+    for cell in plots.DRAWN:
+        lines.append(f"* {cell}, extracted by Magic" if cell in extracted else f"* {cell} schematic")
+        lines += [f".subckt {cell} a b", ".ends"]
+    (tmp_path / "cells.spice").write_text("\n".join(lines) + "\n")
+    return tmp_path / "run.log"
+
+
+@pytest.mark.parametrize("extracted", [[], ["sar_core"], ["sar_dac", "sar_core"],
+                                       ["sar_switch", "sar_dac", "sar_core"]])
+def test_netlist_source_names_each_extracted_block(tmp_path, extracted):
+    assert plots.netlist_source(cells_file(tmp_path, extracted)) == extracted
+
+
+def test_source_words():
+    assert plots.source_words(["sar_core"]) == \
+        "sar_core extracted, sar_switch, sar_dac and the window timer schematic"
+    assert plots.source_words(list(plots.DRAWN)) == \
+        "sar_switch, sar_dac and sar_core extracted, the window timer schematic"
+    assert plots.source_words([]) == "every block schematic"
+
+
+def test_netlist_source_without_a_block_fails(tmp_path):
+    (tmp_path / "cells.spice").write_text("* sar_core, extracted by Magic\n.subckt sar_core a\n.ends\n")
+    with pytest.raises(plots.PlotError):
+        plots.netlist_source(tmp_path / "run.log")
+    with pytest.raises(plots.PlotError):
+        plots.netlist_source(tmp_path / "missing" / "run.log")

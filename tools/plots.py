@@ -60,16 +60,34 @@ def trim_offsets(figures):
     return [offsets[word] for word in WORDS]
 
 
+DRAWN = ("sar_switch", "sar_dac", "sar_core")
+
+
 def netlist_source(run_log):
-    """'extracted' when the run simulated sar_core from its layout, else 'schematic'."""
+    """The drawn blocks that the run simulated from their layouts, in DRAWN's order."""
     cells = Path(run_log).with_name("cells.spice")
     if not cells.exists():
         raise PlotError(f"{cells} is missing: the run's netlist source is unknown")
     lines = cells.read_text().lower().splitlines()
-    for before, line in zip([""] + lines, lines):
-        if line.startswith(".subckt sar_core "):
-            return "extracted" if "sar_core, extracted" in before else "schematic"
-    raise PlotError(f"{cells} holds no sar_core")
+    extracted = []
+    for cell in DRAWN:
+        found = [before for before, line in zip([""] + lines, lines)
+                 if line.startswith(f".subckt {cell} ")]
+        if len(found) != 1:
+            raise PlotError(f"{cells} holds {len(found)} definitions of {cell}, not one")
+        if f"{cell}, extracted" in found[0]:
+            extracted.append(cell)
+    return extracted
+
+
+def source_words(extracted):
+    """'sar_dac and sar_core extracted, sar_switch and the window timer schematic'."""
+    def joined(names):
+        return names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1]
+    schematic = [cell for cell in DRAWN if cell not in extracted] + ["the window timer"]
+    if not extracted:
+        return "every block schematic"
+    return f"{joined(extracted)} extracted, {joined(schematic)} schematic"
 
 
 def bench_log(folder):
@@ -419,16 +437,13 @@ def main(argv=None):
         else:
             run_log = run_bench("trim_sweep", "typical", ROOT / args.out / "trim_sweep")
             made, tree = "this run", commit()
-        source = netlist_source(run_log)
-        label = ("sar_core extracted, switch, DAC and delay schematic" if source == "extracted"
-                 else "front end from its schematics")
-        figures = plot_trim(run_log, ROOT / "doc" / "trim_sweep.png", label)
+        source = source_words(netlist_source(run_log))
+        figures = plot_trim(run_log, ROOT / "doc" / "trim_sweep.png", source)
         entries.append(("doc/trim_sweep.png",
                         f"`signoff sim {CONFIG} trim_sweep --corner typical --samples 0` "
                         f"({made}, {shown(run_log.parent)}), {made_at(run_log)}, tree at "
                         f"{tree}. The front end (switch, DAC, sar_core, sar_delay) on "
-                        f"transistors: sar_core {'from its extracted layout' if source == 'extracted' else 'from its schematic'}, "
-                        f"the other blocks from their schematics.", figures))
+                        f"transistors: {source}.", figures))
 
         if args.linearity:
             folder = Path(args.linearity).resolve()
@@ -442,8 +457,9 @@ def main(argv=None):
             entries.append(("doc/model_linearity.png",
                             f"Real-number model (model/caudal_sar.sv), slow ramp at each corner "
                             f"without mismatch, parameters from the `model` bench's block "
-                            f"simulations at that corner (sar_core extracted, the other blocks "
-                            f"schematic): `make linearity` ({shown(folder)}), "
+                            f"simulations at that corner "
+                            f"({source_words(netlist_source(folder / 'typical' / 'spec' / 'model' / 'typical' / 'command.log'))}): "
+                            f"`make linearity` ({shown(folder)}), "
                             f"{made_at(folder / 'dnl_typical.csv')}, tree at {tree}.", figures))
             codes = folder / "slow" / "spec" / "model" / "slow" / "codes.txt"
             figures = plot_spectrum(codes, ROOT / "doc" / "model_spectrum.png",
@@ -457,9 +473,7 @@ def main(argv=None):
             run = folder / "typical" / "spec" / "model" / "typical"
             values, codes, ibias = read_model_run(run)
             split = power_split(values, codes, ibias)
-            source = ("sar_core extracted, other blocks schematic"
-                      if netlist_source(run / "command.log") == "extracted"
-                      else "every block from its schematic")
+            source = source_words(netlist_source(run / "command.log"))
             plot_power_split(split, ROOT / "doc" / "power_split.png", "typical", source)
             figures = {f"{name} (pJ per conversion)": energy * 1e12 for name, energy in split.items()}
             figures.update({f"{name} (nW at 12.5 kS/s)": energy * SAMPLE_RATE * 1e9

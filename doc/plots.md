@@ -1,15 +1,15 @@
 # Datasheet plots
 
-Written by tools/plots.py (`make plots`) at commit 561153c; the runs named here made the data, and each names the tree it ran on.
+Written by tools/plots.py (`make plots`) at commit 7218f2d; the runs named here made the data, and each names the tree it ran on.
 
 ## doc/trim_sweep.png
 
-`signoff sim signoff/caudal_sar.toml trim_sweep --corner typical --samples 0` (an earlier run, build/plots/trim_sweep/spec/trim_sweep/typical), 2026-12-25 19:25 UTC, tree at e5af9b5. The front end (switch, DAC, sar_core, sar_delay) on transistors: sar_core from its extracted layout, the other blocks from their schematics.
+`signoff sim signoff/caudal_sar.toml trim_sweep --corner typical --samples 0` (an earlier run, /tmp/tsB/build/ts/spec/trim_sweep/typical), 2026-12-25 19:44 UTC, tree at 7218f2d. The front end (switch, DAC, sar_core, sar_delay) on transistors: sar_core from its extracted layout, the other blocks from their schematics.
 
-- offset at word -16 (mV): 33.88
-- offset at word 0 (mV): -4.666
-- offset at word +15 (mV): -40.84
-- largest step (mV): 2.636
+- offset at word -16 (mV): 33.64
+- offset at word 0 (mV): -4.751
+- offset at word +15 (mV): -40.99
+- largest step (mV): 2.486
 
 ## doc/model_linearity.png
 
