@@ -1,10 +1,10 @@
 # Datasheet plots
 
-Written by tools/plots.py (`make plots`) at commit 7218f2d; the runs named here made the data, and each names the tree it ran on.
+Written by tools/plots.py (`make plots`) at commit b7769c3; the runs named here made the data, and each names the tree it ran on.
 
 ## doc/trim_sweep.png
 
-`signoff sim signoff/caudal_sar.toml trim_sweep --corner typical --samples 0` (an earlier run, /tmp/tsB/build/ts/spec/trim_sweep/typical), 2026-12-25 19:44 UTC, tree at 7218f2d. The front end (switch, DAC, sar_core, sar_delay) on transistors: sar_core from its extracted layout, the other blocks from their schematics.
+`signoff sim signoff/caudal_sar.toml trim_sweep --corner typical --samples 0` (an earlier run, /tmp/tsB/build/ts/spec/trim_sweep/typical), 2026-12-25 19:44 UTC, tree at 7218f2d. The front end (switch, DAC, sar_core, sar_delay) on transistors: sar_switch, sar_dac and sar_core extracted, the window timer schematic.
 
 - offset at word -16 (mV): 33.64
 - offset at word 0 (mV): -4.751
@@ -13,7 +13,7 @@ Written by tools/plots.py (`make plots`) at commit 7218f2d; the runs named here 
 
 ## doc/model_linearity.png
 
-Real-number model (model/caudal_sar.sv), slow ramp at each corner without mismatch, parameters from the `model` bench's block simulations at that corner (sar_core extracted, the other blocks schematic): `make linearity` (build/linearity), 2026-12-25 19:01 UTC, tree at e5af9b5 with uncommitted changes.
+Real-number model (model/caudal_sar.sv), slow ramp at each corner without mismatch, parameters from the `model` bench's block simulations at that corner (sar_switch, sar_dac and sar_core extracted, the window timer schematic): `make linearity` (build/linearity), 2026-12-25 19:01 UTC, tree at e5af9b5 with uncommitted changes.
 
 - DNL at typical (LSB): 0.3506
 - INL at typical (LSB): 0.8866
@@ -32,7 +32,7 @@ Real-number model, coherent 1019/2048 tone, 2048 conversions at the slow corner 
 
 ## doc/power_split.png
 
-Energy per conversion and power at 12.5 kS/s of each analog block, from the parameter file of the `model` bench run of `make linearity` at typical without mismatch (build/linearity/typical/spec/model/typical/model.params, 2026-12-25 18:52 UTC, tree at e5af9b5 with uncommitted changes): block simulations with sar_core extracted, other blocks schematic. The controller is not included. Comparator and window timer: 9 decisions of e_decision_j. DAC drivers: the plate edges of each of the record's 2047 conversions after the first (codes.txt), each after the one before it, averaged; the mean over all codes is given beside it. Bias pin: vdd × ibias at the corner's nominal 50 nA; static, other: the rest of p_static_w (mirror, idle comparator, window timer, DAC and switch). The sum is checked against the model's own energy_per_conversion_pj, which also counts the record's first, unrecorded conversion.
+Energy per conversion and power at 12.5 kS/s of each analog block, from the parameter file of the `model` bench run of `make linearity` at typical without mismatch (build/linearity/typical/spec/model/typical/model.params, 2026-12-25 18:52 UTC, tree at e5af9b5 with uncommitted changes): block simulations with sar_switch, sar_dac and sar_core extracted, the window timer schematic. The controller is not included. Comparator and window timer: 9 decisions of e_decision_j. DAC drivers: the plate edges of each of the record's 2047 conversions after the first (codes.txt), each after the one before it, averaged; the mean over all codes is given beside it. Bias pin: vdd × ibias at the corner's nominal 50 nA; static, other: the rest of p_static_w (mirror, idle comparator, window timer, DAC and switch). The sum is checked against the model's own energy_per_conversion_pj, which also counts the record's first, unrecorded conversion.
 
 - bias pin (pJ per conversion): 7.2
 - comparator and window timer (pJ per conversion): 14.41
