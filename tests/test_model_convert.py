@@ -30,6 +30,21 @@ def test_deck_drops_held_cells_and_reads_the_rest(tmp_path):
     assert ".subckt held a b" in kept
 
 
+def test_run_params_win_over_the_decks(tmp_path):
+    netlist = write(tmp_path, "cells.spice", "* cells\n")
+    deck = write(tmp_path, "deck.sp", "title\n.param tmax=20n\n.param vin={code*2}\n"
+                 ".param tmaximum=5\ntran 1n 1u 0 {tmax}\n.end\n")
+    header = ".param code=32\n.param tmax=2e-09\n"
+    text = convert_bench.build_deck(deck, header, netlist, tmp_path)
+    lines = text.splitlines()
+    assert ".param tmax=20n" not in lines
+    assert ".param tmax=2e-09" in lines and ".param tmaximum=5" in lines
+    assert ".param vin={code*2}" in lines
+    # without the run's value the deck's own stands
+    text = convert_bench.build_deck(deck, ".param code=32\n", netlist, tmp_path)
+    assert ".param tmax=20n" in text.splitlines()
+
+
 def test_missing_include_fails(tmp_path):
     deck = write(tmp_path, "deck.sp", "title\n.include benches/no_such_file.cir\n")
     with pytest.raises(convert_bench.BenchError):

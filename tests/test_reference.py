@@ -15,14 +15,14 @@ reference = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(reference)
 
 
-def plant(out, bench, corner, code, read, wrong=0, tmax_ns=2.0, code_param=True):
+def plant(out, bench, corner, code, read, wrong=0, tmax_ns=2.0, code_param=True, name="run"):
     vdd = reference.CORNERS[corner]
     folder = out / corner / "spec" / bench / f"{corner}_code_{code}"
-    folder.mkdir(parents=True)
+    folder.mkdir(parents=True, exist_ok=True)
     deck = f".param vdd={vdd}\n" + (f".param code={code}.0\n" if code_param else "")
-    (folder / "run.sp").write_text(deck)
-    (folder / "run.log").write_text(f"tmax_ns = {tmax_ns}\ncode_expected = {code}\n"
-                                    f"code_read = {read}\nwrong_decisions = {wrong}\n")
+    (folder / f"{name}.sp").write_text(deck)
+    (folder / f"{name}.log").write_text(f"tmax_ns = {tmax_ns}\ncode_expected = {code}\n"
+                                        f"code_read = {read}\nwrong_decisions = {wrong}\n")
 
 
 def planted(out, skip=None, changes=None):
@@ -43,6 +43,27 @@ def test_table(tmp_path):
     assert table[("fast", 480)] == 470
     assert table[("typical", 341)] == 341
     assert len(table) == 27
+
+
+def test_convert_command_folders(tmp_path):
+    # the convert command keeps its deck and log as convert.sp and convert.log
+    planted(tmp_path, changes={(corner, code): {"name": "convert"} for corner in reference.CORNERS
+                               for code in reference.CONVERT_CODES})
+    table = reference.reference_table(reference.collect(tmp_path))
+    assert table[("slow", 64)] == 65 and len(table) == 27
+
+
+def test_command_folder_at_long_step_fails(tmp_path):
+    planted(tmp_path, changes={("typical", 32): {"name": "convert", "tmax_ns": 20}})
+    with pytest.raises(SystemExit, match="step limit 20"):
+        reference.collect(tmp_path)
+
+
+def test_folder_with_two_runs_fails(tmp_path):
+    planted(tmp_path)
+    plant(tmp_path, "convert", "typical", 32, 32, name="convert")
+    with pytest.raises(SystemExit, match="typical_code_32"):
+        reference.collect(tmp_path)
 
 
 def test_missing_run_fails(tmp_path):

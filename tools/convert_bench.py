@@ -71,9 +71,23 @@ def link_cosim(body, folder):
                   link, body)
 
 
+def header_params(header):
+    return {name.lower() for name in re.findall(r"(?im)^\s*\.param\s+(\w+)\s*=", header)}
+
+
+def without_params(lines, names):
+    """The deck's own .param lines for names that the header sets are dropped: ngspice keeps
+    the last definition, and the run's parameters (a row's `at`, the corner's) must win."""
+    for line in lines:
+        match = re.match(r"\s*\.param\s+(\w+)\s*=[^=]*$", line, re.I)
+        if not (match and match.group(1).lower() in names):
+            yield line
+
+
 def build_deck(deck_path, header, netlist_path, folder):
     held = subckt_names(Path(netlist_path).read_text())
-    body = link_cosim("\n".join(deck_body(Path(deck_path), held)), folder)
+    lines = without_params(deck_body(Path(deck_path), held), header_params(header))
+    body = link_cosim("\n".join(lines), folder)
     return "\n".join([f"* convert at {os.environ.get('SIGNOFF_CORNER', '?')}", header,
                       f'.include "{netlist_path}"', body, ".end"]) + "\n"
 

@@ -82,10 +82,12 @@ def commit(root):
 def parse_run(folder, complete=True):
     """Figures and the run's code and supply from one signoff run folder. A run that did not
     convert fails, unless complete is False: then read is None and note says what is missing."""
-    log = folder / "run.log"
-    deck = folder / "run.sp"
-    if not log.is_file() or not deck.is_file():
-        fail(f"{folder}: no run.log or run.sp")
+    # a deck's run.sp and run.log, or the convert command's own deck and its log
+    pairs = [(folder / f"{name}.log", folder / f"{name}.sp") for name in ("run", "convert")]
+    pairs = [(log, deck) for log, deck in pairs if log.is_file() and deck.is_file()]
+    if len(pairs) != 1:
+        fail(f"{folder}: no run.log and run.sp, or convert.log and convert.sp")
+    log, deck = pairs[0]
     text = log.read_text()
     figures = {name: float(value) for name, value in FIGURE.findall(text)}
     params = dict(re.findall(r"^\.param (code|vdd)=([-+0-9.eE]+)\s*$", deck.read_text(), re.M))
@@ -121,9 +123,11 @@ def corner_of(vdd):
 def collect(out):
     """Codes of every run below out: {(bench, corner, code): run}."""
     runs = {}
-    for log in sorted(Path(out).glob("*/spec/*/*/run.log")):
-        bench = log.parent.parent.name
-        run = parse_run(log.parent, complete=bench != "function_kit")
+    folders = sorted({log.parent for pattern in ("*/spec/*/*/run.log", "*/spec/*/*/convert.log")
+                      for log in Path(out).glob(pattern)})
+    for folder in folders:
+        bench = folder.parent.name
+        run = parse_run(folder, complete=bench != "function_kit")
         key = (bench, corner_of(run["vdd"]), run["code"])
         if key in runs:
             fail(f"two runs of {key}")
