@@ -211,8 +211,10 @@ the signoff runs that the README's results table names.
        simulations measure at the run's corner (model/input_charge.cir)
      - ``make transitions``: the inputs of four code transitions bisected on the transistors
        and on the model (doc/transitions.md)
-     - closed: see doc/transitions.md for each transition against the model
-       (doc/failures/model-input-charge.md)
+     - closed: the four transitions on the transistors lie within 0.25 LSB of the model's
+       (worst -0.242 LSB at 255 to 256, doc/transitions.md, typical, DAC, switch and core
+       extracted); the model's INL with the bend is -0.05 to +0.89 LSB at typical
+       (doc/model_linearity.md, doc/failures/model-input-charge.md)
    * - E6
      - layout/sar_core.tcl reads the netlist and routes by a channel algorithm; integ_p and
        integ_n differ by 1.6 fF and nbias couples 1.09 fF into integ_n against 0.28 fF into

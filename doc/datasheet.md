@@ -91,14 +91,33 @@ drawn afresh for each decision from a seeded Gaussian.
 | Bit weights at typical, bit 8 to bit 0 | 256.15, 127.96, 64.08, 32.03, 16.01, 8.01, 4.00, 2.00, 1.00 LSB | DAC schematic with sar_core extracted |
 | Comparator noise in the model at typical | 110 uV rms (.noise estimate) | sar_core extracted |
 
-The model's INL and DNL over every code at each corner, without mismatch (`make linearity` at
-344ebeb, doc/model_linearity.md), have no missing code:
+The model's INL and DNL over every code at each corner, without mismatch (`make linearity`,
+doc/model_linearity.md), have no missing code. The model's INL includes the measured bit
+weights of the extracted DAC, the switch's resistance and charge injection against input level,
+the comparator's trip point at the nominal trim word, its decision time and kickback, and the
+bend of the comparator input's charge on X, each from block simulations at that corner; it
+leaves out capacitor mismatch and the comparator's noise.
 
 | Corner | DNL (LSB) | INL (LSB) | Source |
 |---|---|---|---|
-| typical | -0.35 to +0.15 | -0.15 to +0.40 | model |
-| slow | -0.25 to +0.15 | -0.17 to +0.33 | model |
-| fast | -0.30 to +0.20 | -0.18 to +0.37 | model |
+| typical | -0.35 to +0.20 | -0.05 to +0.89 | model |
+| slow | -0.30 to +0.20 | -0.06 to +0.68 | model |
+| fast | -0.20 to +0.20 | -0.02 to +0.72 | model |
+
+Most of the INL is the input charge's bend: with the same parameters and no bend, the typical
+INL is -0.09 to +0.44 LSB. The model is checked against the transistors at four code
+transitions, found by bisection on the whole ADC at typical (`make transitions`,
+doc/transitions.md):
+
+| Transition | Transistors (LSB) | Model (LSB) | Difference (LSB) |
+|---|---|---|---|
+| 32 to 33 | 32.656 | 32.539 | +0.117 |
+| 127 to 128 | 127.906 | 127.992 | -0.086 |
+| 255 to 256 | 256.031 | 256.273 | -0.242 |
+| 480 to 481 | 480.656 | 480.852 | -0.195 |
+
+Inputs are counted in LSB from the transfer's zero, where the ideal transition from code c to
+c + 1 lies at c + 1. The transistors' four transitions are within 0.35 LSB of the ideal ones.
 
 The transfer and DNL are plotted in doc/model_linearity.png and the SNDR record's spectrum at
 slow without mismatch (54.34 dB) in doc/model_spectrum.png; doc/plots.md names the runs.
