@@ -11,14 +11,15 @@ by the procedure described below.
 
 Every figure names its source (the real-number model, a schematic simulation, or a simulation
 of the extracted layout) and the run that made it. Unless a line says otherwise, the run is
-`signoff run signoff/caudal_sar.toml` of the clean-clone CI run at commit 344ebeb
-(2026-12-25), which ended SIGNOFF PASS. The comparator with its trim array and bias mirror
-(sar_core) is drawn, and every bench simulates it from its extracted layout; the switch, the
-DAC and the window timer are simulated from their schematics, and every kit cell from its own
-extracted layout. In the whole-ADC correctness benches (`function`, `convert`) the controller
-runs as its synthesised netlist in Icarus through d_cosim, driving the analog blocks through
-kit-cell drivers; in the power benches (`power`, `pd_current`) it is simulated as kit-cell
-transistors.
+`signoff run` on the four configurations in signoff/ of the clean-clone CI run at commit
+ef0d258 (2026-12-25). Three blocks are drawn and every bench simulates them from their
+extracted layouts: the comparator with its trim array and bias mirror (sar_core), the
+capacitor array with its drivers (sar_dac) and the sampling switch (sar_switch). The window
+timer and the controller are simulated from their schematics with every kit cell from its own
+extracted layout, and the wires between blocks are estimates. In the whole-ADC correctness
+benches (`function`, `convert`) the controller runs as its synthesised netlist in Icarus through
+d_cosim, driving the analog blocks through kit-cell drivers; in the power benches (`power`,
+`pd_current`) it is simulated as kit-cell transistors.
 
 ## Ports
 
@@ -50,7 +51,7 @@ transistors.
 
 The source's impedance and the 20 pF array set the sampling time constant. Sampling lasts four
 clock cycles (20 us); with 10 kohm and the switch's largest resistance at the slow corner
-(2.29 kohm, schematic) the time constant is 0.29 us, so the input settles to far better than
+(2.35 kohm, extracted) the time constant is 0.29 us, so the input settles to far better than
 1 LSB.
 
 ## Transfer
