@@ -68,41 +68,53 @@ with vref = 0.45 V from the host. The zero therefore moves with the supply: 0 V 
 ## Results
 
 <!-- results: written by tools/results_table.py -->
-From `signoff run signoff/caudal_sar.toml` at commit 344ebeb, 2026-12-25: verdict SIGNOFF PASS. sar_core (the comparator with its trim array and the bias mirror) is simulated from its extracted layout in every bench; the switch, the DAC, the window timer and the logic from their schematics, and every kit cell from its own extracted layout. The SNDR rows are figures of the real-number model, whose parameters come from block simulations of those netlists in the same run; the logic rows come from Icarus and the flow rows from the routed controller. signoff's status reads 'on the schematic' for a bench in which any block is a schematic. Rows that are not met stand in signoff/pending with their reasons.
+From `signoff run signoff/caudal_sar.toml` at commit ef0d258, 2026-12-25: verdict SIGNOFF FAIL. sar_core (the comparator with its trim array and the bias mirror), sar_dac (the capacitor array with its drivers) and sar_switch are simulated from their extracted layouts in every bench; the window timer, the logic and the wires between blocks from their schematics and estimates, and every kit cell from its own extracted layout. The SNDR rows are figures of the real-number model, whose parameters come from block simulations of those netlists in the same run; the logic rows come from Icarus and the flow rows from the routed controller. signoff's status reads 'on the schematic' for a bench in which any block is a schematic. Rows that are not met stand in signoff/pending with their reasons.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Whole ADC on transistors converts one DC input (code 341) after power-down release, typical | at most 1 | 0 | LSB | typical | 0 | 0 | met on the schematic |
-| Eight DC conversions, whole ADC on transistors after trim, codes 32 to 480 | at most 2 | 1 | LSB | slow code=32 | 0 | 1 | met on the schematic |
-| Whole-ADC average power at 12.5 kS/s on transistors, typical | at most 3 | 1.0822 | uW | typical | 1.0822 | 1.0822 | met on the schematic |
-| Whole-ADC average power, stretch | at most 1.5 | 1.0822 | uW | typical | 1.0822 | 1.0822 | met on the schematic (stretch) |
+| Whole ADC on transistors converts one DC input (code 341) after power-down release, typical | at most 1 | 0 | LSB | typical | 0 | 0 | met |
+| Eight DC conversions, whole ADC on transistors after trim, codes 32 to 480 | at most 2 | 1 | LSB | slow code=32 | 0 | 1 | met |
+| Whole-ADC average power at 12.5 kS/s on transistors, typical | at most 3 |  | uW |  |  |  | not measured |
+| Whole-ADC average power, stretch | at most 1.5 |  | uW |  |  |  | not measured (stretch) |
 | Comparator average current with gating over the same comparator held on, typical, extracted | at most 0.5 | 0.19317 |  | typical | 0.19317 | 0.19317 | met |
-| Comparator resolves 0.9 mV beyond its trip point within the evaluation window, extracted | at least 0 | 392.24 | ns | fast | 392.24 | 588.83 | met |
+| Comparator resolves 0.9 mV beyond its trip point within the evaluation window, extracted | at least 0 | 397.44 | ns | fast | 397.44 | 593.39 | met |
 | Comparator input-referred noise, .noise estimate, extracted | at most 600 | 142.54 | uV | fast | 93.112 | 142.54 | met |
-| Largest offset step between adjacent trim words, at the trim condition | at most 2.5 | 2.4863 | mV | typical | 2.4863 | 2.4863 | met on the schematic |
-| Offset shift reached by the trim words at both ends, the smaller side, at the trim condition | at least 35 | 36.169 | mV | typical | 36.169 | 36.169 | met on the schematic |
-| Trim step at the slow and fast corners, printed | no limit | 2.0925 | mV | slow | 2.0925 | 2.955 | measured on the schematic (stretch) |
-| Offset after trim, 20 fixed-seed mismatch runs at the trim condition, extracted | at most 1 | 0.71964 | LSB | typical sample 6 | 0.022756 | 0.71964 | met on the schematic |
-| Offset after trim, stretch | at most 0.5 | 0.71964 | LSB | typical sample 6 | 0.022756 | 0.71964 | missed on the schematic (stretch) |
-| Untrimmed offset, sigma of 20 mismatch runs, printed | no limit | 1.3194 | mV | typical, sigma of 20 samples | 1.3194 | 1.3194 | measured on the schematic (stretch) |
-| Offset at the slow and fast corners of dies trimmed at 1.8 V and 27 C, printed | no limit | 0.39941 | LSB | slow sample 1 | 0.0035556 | 0.9183 | measured on the schematic (stretch) |
-| SNDR, coherent 1019/2048 tone on a 2048-sample record, slow corner, model with mismatch | at least 49 | 54.254 | dB | slow sample 9 | 54.254 | 54.591 | met on the schematic |
-| Model against transistors on the eight DC conversion codes | at most 1 | 1 | LSB | slow code=64 | 0 | 1 | met on the schematic |
+| Largest offset step between adjacent trim words, at the trim condition | at most 2.5 | 2.4863 | mV | typical | 2.4863 | 2.4863 | met |
+| Offset shift reached by the trim words at both ends, the smaller side, at the trim condition | at least 35 | 36.244 | mV | typical | 36.244 | 36.244 | met |
+| Trim step at the slow and fast corners, printed | no limit | 2.0737 | mV | slow | 2.0737 | 2.9362 | measured (stretch) |
+| Offset after trim, 20 fixed-seed mismatch runs at the trim condition, extracted | at most 1 | 0.74667 | LSB | typical sample 18 | 0.036978 | 0.74667 | met |
+| Offset after trim, stretch | at most 0.5 | 0.74667 | LSB | typical sample 18 | 0.036978 | 0.74667 | missed (stretch) |
+| Untrimmed offset, sigma of 20 mismatch runs, printed | no limit | 1.9538 | mV | typical, sigma of 20 samples | 1.9538 | 1.9538 | measured (stretch) |
+| Offset at the slow and fast corners of dies trimmed at 1.8 V and 27 C, printed | no limit | 0.19793 | LSB | slow sample 1 | 0.010667 | 0.81941 | measured (stretch) |
+| SNDR, coherent 1019/2048 tone on a 2048-sample record, slow corner, model with mismatch | at least 49 | 53.343 | dB | slow sample 4 | 53.343 | 53.731 | met |
+| Model against transistors on the eight DC conversion codes | at most 1 | 1 | LSB | slow code=128 | 0 | 1 | met |
 | Self-checking bench of the conversion control around the model: failures | at most 0 | 0 |  | typical | 0 | 0 | met |
 | Unknown outputs after reset, Icarus | at most 0 | 0 |  | typical | 0 | 0 | met |
 | Controller through the kit's stock OpenROAD flow: routing violations | at most 0 | 0 |  | typical | 0 | 0 | met |
-| Controller worst setup and hold slack at the slow library corner, 5% derate | at least 0 | 0.593 | ns | typical | 0.593 | 0.593 | met |
-| Controller worst setup and hold slack at the fast library corner, 5% derate | at least 0 | 0.1057 | ns | typical | 0.1057 | 0.1057 | met |
-| Sampling switch resistance over the input range of the SNDR tone (0.045 to 0.855 V), schematic | at most 10 | 2.2902 | kohm | slow | 2.2902 | 2.2902 | met on the schematic |
-| Sampling switch off-leakage onto the DAC top plate, schematic | at most 150 | 5.4097 | pA | fast | 5.4097 | 5.4097 | met on the schematic |
-| Current into the macro in power-down with the clock running, I(vdd) + I(ibias pin), typical | at most 20 | 14.394 | nA | typical | 14.394 | 14.394 | met on the schematic |
-| Current into the macro in power-down with the clock running, fast corner, printed | no limit | 82.305 | nA | fast | 82.305 | 82.305 | measured on the schematic (stretch) |
-| Whole-ADC DC codes equal to the committed 2 ns reference, controller under d_cosim | at most 0 | 0 | LSB | typical code=32 | 0 | 0 | met on the schematic |
-| Code 341 after power-down release equal to the committed 2 ns reference, typical | at most 0 | 0 | LSB | typical | 0 | 0 | met on the schematic |
-| SNDR, coherent 1019/2048 tone on a 2048-sample record, typical, model without mismatch | at least 49 | 54.813 | dB | typical | 54.813 | 54.813 | met on the schematic |
-| Trim word picked for the nominal die against the whole-ADC decks' word, at the trim condition | at most 0 | 0 |  | typical | 0 | 0 | met on the schematic |
+| Controller worst setup and hold slack at the slow library corner, 5% derate | at least 0 | 0.5933 | ns | typical | 0.5933 | 0.5933 | met |
+| Controller worst setup and hold slack at the fast library corner, 5% derate | at least 0 | 0.1076 | ns | typical | 0.1076 | 0.1076 | met |
+| Current into the macro in power-down with the clock running, I(vdd) + I(ibias pin), typical | at most 20 | 14.447 | nA | typical | 14.447 | 14.447 | met |
+| Current into the macro in power-down with the clock running, fast corner, printed | no limit | 82.639 | nA | fast | 82.639 | 82.639 | measured (stretch) |
+| Whole-ADC DC codes equal to the committed 2 ns reference, controller under d_cosim | at most 0 | 0 | LSB | typical code=32 | 0 | 0 | met |
+| Code 341 after power-down release equal to the committed 2 ns reference, typical | at most 0 | 0 | LSB | typical | 0 | 0 | met |
+| Power deck's two conversions of code 255 equal to the committed 2 ns reference, typical | at most 0 |  | LSB |  |  |  | not measured |
+| SNDR, coherent 1019/2048 tone on a 2048-sample record, typical, model without mismatch | at least 49 | 53.569 | dB | typical | 53.569 | 53.569 | met |
+| Trim word picked for the nominal die against the whole-ADC decks' word, at the trim condition | at most 0 | 0 |  | typical | 0 | 0 | met |
 
-From `signoff run signoff/sar_core.toml` at commit 344ebeb, 2026-12-25: verdict SIGNOFF PASS, with DRC, LVS and extraction of the drawn core.
+From `signoff run signoff/sar_dac.toml` at commit ef0d258, 2026-12-25: verdict SIGNOFF PASS. DRC, LVS and extraction of the drawn DAC; its row is measured on the extracted array.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| DNL from the bit weights of the extracted array, 20 mismatch samples | at most 0.75 | 0.2513 | LSB | typical sample 19 | 0.1462 | 0.2513 | met |
+
+From `signoff run signoff/sar_switch.toml` at commit ef0d258, 2026-12-25: verdict SIGNOFF PASS. DRC, LVS and extraction of the drawn switch; its rows are measured on the extracted switch loaded by the DAC's schematic.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Sampling switch resistance over the input range of the SNDR tone (0.045 to 0.855 V), extracted | at most 10 | 2.3476 | kohm | slow | 2.3476 | 2.3476 | met |
+| Sampling switch off-leakage onto the DAC top plate, extracted | at most 150 | 5.5171 | pA | fast | 5.5171 | 5.5171 | met |
+
+From `signoff run signoff/sar_core.toml` at commit ef0d258, 2026-12-25: verdict SIGNOFF PASS. DRC, LVS and extraction of the drawn core.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -112,46 +124,64 @@ From `signoff run signoff/sar_core.toml` at commit 344ebeb, 2026-12-25: verdict 
 ### Run times
 
 <!-- run times: written by tools/results_table.py -->
-Wall time of each run in the same signoff run (commit 344ebeb, 2026-12-25), eight runs at
-once on eight cores. ngspice runs on one thread, so this is each run's CPU time. One
-whole-ADC conversion is a `function` or `convert` run.
+From the clean-clone `.ci/run` of commit ef0d258 (2026-12-25) on 8 cores, with an empty HOME:
+71.5 minutes of wall time in all, 423 CPU-minutes of user time. This table was not written by
+tools/results_table.py, which fails on a run without its CPU line: the power run was stopped
+at signoff's 30-minute limit and printed none (its bench now has 60 minutes). For about 40
+minutes of that run the machine also ran nine 2 ns reference conversions, so its wall times are
+longer than a clean run's; CPU times are each run's own (tools/run_cpu.py).
 
-| bench | runs | minutes a run, mean | longest | CPU-minutes in all |
-|---|---|---|---|---|
-| cmp_current | 1 | 2.8 | 2.8 | 3 |
-| cmp_noise | 3 | 0.3 | 0.3 | 1 |
-| cmp_resolve | 3 | 3.6 | 4.1 | 11 |
-| convert | 24 | 6.3 | 10.6 | 152 |
-| flow | 1 | 1.9 | 1.9 | 2 |
-| function | 1 | 2.3 | 2.3 | 2 |
-| logic | 1 | 0.0 | 0.0 | 0 |
-| model | 11 | 1.0 | 1.3 | 11 |
-| pd_current | 2 | 1.0 | 1.1 | 2 |
-| power | 1 | 7.6 | 7.6 | 8 |
-| switch | 2 | 0.3 | 0.3 | 1 |
-| trim | 61 | 0.5 | 0.9 | 29 |
-| trim_sweep | 3 | 3.3 | 3.7 | 10 |
+| configuration | wall minutes, faults included |
+|---|---|
+| caudal_sar | 70.5 |
+| sar_dac | 1.2 |
+| sar_switch | 1.5 |
+| sar_core | 2.5 |
 
-In all 230 CPU-minutes of simulation.
+| configuration | bench | runs | CPU-minutes a run, mean | longest | CPU-minutes in all |
+|---|---|---|---|---|---|
+| caudal_sar | cmp_current | 1 | 7.0 | 7.0 | 7 |
+| caudal_sar | cmp_noise | 3 | 0.5 | 0.5 | 1 |
+| caudal_sar | cmp_resolve | 3 | 10.6 | 11.7 | 32 |
+| caudal_sar | convert | 24 | 8.0 | 8.5 | 192 |
+| caudal_sar | flow | 1 | 2.5 | 2.5 | 3 |
+| caudal_sar | function | 1 | 6.0 | 6.0 | 6 |
+| caudal_sar | logic | 1 | 0.1 | 0.1 | 0 |
+| caudal_sar | model | 11 | 2.1 | 2.2 | 23 |
+| caudal_sar | pd_current | 2 | 1.3 | 1.4 | 3 |
+| caudal_sar | power | 1 | stopped at 30 wall minutes | | |
+| caudal_sar | trim | 61 | 1.4 | 2.6 | 84 |
+| caudal_sar | trim_sweep | 3 | 12.0 | 14.0 | 36 |
+| sar_dac | dac_weights | 20 | 0.0 | 0.0 | 1 |
+| sar_switch | switch | 2 | 0.3 | 0.3 | 1 |
+| sar_core | cmp_noise | 3 | 0.5 | 0.5 | 1 |
+
+In all 390 CPU-minutes of simulation without the power run, about 49 minutes of eight cores,
+so CI is over its 30 minutes (signoff/pending, ci_time). The drawn blocks' extractions take
+seconds; the longest chain is the power run itself, about 30 CPU-minutes.
 <!-- end of run times -->
 
 ## Status
 
-Every row of the specification is built and met in the signoff run named above, which ended
-SIGNOFF PASS on both configurations with every planted fault caught. The comparator and its
-bias are drawn (sar_core) and every bench simulates them from the extracted layout; the other
-blocks are schematics, and every kit cell comes from its own extracted layout. The whole ADC
-converts within 1 LSB at every corner and equals the 2 ns reference, power is 1.08 uW at
-typical, the trim step is 2.49 mV with 36.2 mV of range, the trimmed offset is 0.72 LSB worst
-of 20 samples at typical, and the model reads an SNDR of 54.25 dB or more at slow over 10
-mismatch samples and agrees with the transistors within 1 LSB on every DC code. The clean-clone
-`.ci/run` of that commit took 21.2 minutes on eight cores.
+The front end is drawn: the DAC and the sampling switch have their own Magic scripts and
+configurations, and with sar_core they are simulated from their extracted layouts in every
+bench. In the clean-clone run named above, sar_dac.toml, sar_switch.toml and sar_core.toml
+ended SIGNOFF PASS, and caudal_sar.toml met every row but the power deck's three, whose run was
+stopped at signoff's 30-minute limit (SIGNOFF FAIL); every planted fault was caught. The whole
+ADC converts within 1 LSB at every corner on the drawn front end and equals the 2 ns reference,
+the DAC's DNL is 0.25 LSB worst of 20 samples, the trim step is 2.49 mV with 36.2 mV of range,
+the trimmed offset is 0.75 LSB worst of 20 samples, and the model reads an SNDR of 53.34 dB or
+more at slow and agrees with the transistors within 1 LSB on every DC code and within 0.25 LSB
+at four code transitions (doc/transitions.md).
 
-Still open, with the figures in `signoff/pending`: a whole-ADC conversion costs 0.6 of its CPU
-time at 58870f6 measured side by side, where review D6 asks for a third; and the transistor
-benches still simulate the Makefile's netlist of the controller, not the routed one. Not met, and printed
-only: the trimmed-offset stretch row (0.5 LSB), which a mean step of at least 2.334 mV (15
-steps reaching 35 mV) rules out.
+Still open, with the figures in `signoff/pending`: the power rows in CI (the bench now has 60
+minutes); CI's time, about 49 minutes of eight cores of simulation against its 30 since bypass
+is off; the 2 ns reference on the drawn front end, of which 10 of 28 conversions were made;
+the crossings on the drawn front end; a conversion's CPU time against review D6; and the steps
+of the drawn macro not built yet (the routed controller in the benches, the core redrawn by
+intent, the window timer drawn, the top level). Not met, and printed only: the
+trimmed-offset stretch row (0.5 LSB), which a mean step of at least 2.334 mV (15 steps
+reaching 35 mV) rules out.
 
 ## Running it
 
@@ -198,9 +228,10 @@ writes from block simulations at the run's corner and mismatch sample; the `mode
 - `doc/design_review.rst`: the design review table and the run that shows each finding closed
 - `doc/failures/`: one note for each design failure met, with its cause and fix
 - `doc/datasheet.md`: the IP's datasheet, every figure with its source and run
-- `doc/reference_codes.md`, `doc/crossings.md`, `doc/model_linearity.md`, `doc/plots.md`: the
-  short-step reference, the crossings, the model's linearity and the plots' runs. The reference
-  runs were made at 8912896, whose reference inputs equal those of 344ebeb apart from
-  signoff/caudal_sar.toml's bench, row and fault entries (convert became a command bench that
-  runs the same deck and then the model); CI's codes equal the reference
+- `doc/reference_codes.md`, `doc/transitions.md`, `doc/crossings.md`, `doc/model_linearity.md`,
+  `doc/plots.md`: the short-step reference, the four code transitions, the crossings, the
+  model's linearity and the plots' runs. The reference runs were made at 8912896 on the
+  schematic front end; CI's codes on the drawn front end equal them, and the part of the
+  reference rerun on the drawn front end read the same codes (signoff/pending). The crossings
+  are from 344ebeb, before the front end was drawn
 - `signoff/pending`: every row not met yet and every part not built yet, with its reason
