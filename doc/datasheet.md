@@ -285,48 +285,51 @@ buffers; the transistor benches simulate the Makefile's own synthesis.
 ## Results
 
 Every row of the specification, with its figure and source, from the run named at the top.
-"Extracted" means sar_core simulated from its extracted layout; the switch, the DAC and the
-window timer stay schematics in every bench.
+"Extracted" means sar_core, sar_dac and sar_switch simulated from their extracted layouts; the
+window timer and the controller stay schematics. The power rows had no value in that run (its
+power deck was stopped at signoff's 30-minute limit); the power figures in the Power section
+are from the runs they name.
 
 | Row | Limit | Value | Where | Source |
 |---|---|---|---|---|
-| Whole ADC converts code 341 after pd release, typical | at most 1 LSB | 0 LSB | typical | transistors, sar_core extracted, controller in Icarus |
-| Eight DC conversions, codes 32 to 480, after trim | at most 2 LSB | 1 LSB | slow, code 32 | transistors, sar_core extracted, controller in Icarus |
-| Average power at 12.5 kS/s, typical | at most 3 uW | 1.08 uW | typical | transistors, sar_core extracted |
-| Average power, stretch | at most 1.5 uW | 1.08 uW | typical | transistors, sar_core extracted |
-| Comparator current with gating over the same comparator held on, typical | at most 0.5 | 0.193 | typical | sar_core extracted |
-| Comparator resolves 0.9 mV within the evaluation window (slack) | at least 0 ns | 392 ns | fast | sar_core extracted |
-| Comparator input-referred noise, .noise estimate | at most 600 uV | 143 uV | fast | sar_core extracted |
-| Comparator noise of the drawn core alone, .noise estimate | at most 600 uV | 143 uV | fast | extracted (`signoff run signoff/sar_core.toml`, same commit) |
-| Largest trim step, typical | at most 2.5 mV | 2.486 mV | typical | sar_core extracted |
-| Trim range, the smaller side, typical | at least 35 mV | 36.17 mV | typical | sar_core extracted |
-| Trim step at slow and fast, printed | none | 2.09 to 2.96 mV | slow, fast | sar_core extracted |
-| Offset after trim, 20 samples at the trim condition | at most 1 LSB | 0.72 LSB | typical, sample 6 | sar_core extracted |
-| Offset after trim, stretch | at most 0.5 LSB | 0.72 LSB (not met) | typical, sample 6 | sar_core extracted |
-| Untrimmed offset sigma, 20 samples, printed | none | 1.32 mV | typical | sar_core extracted |
-| Offset at slow and fast of dies trimmed at 1.8 V, 27 C, printed | none | 0.92 LSB largest | fast | sar_core extracted |
-| SNDR, 1019/2048 tone, 2048 samples, slow, with mismatch | at least 49 dB | 54.25 dB | slow, sample 9 | model |
-| Model against transistors on the eight DC codes | at most 1 LSB | 1 LSB | slow, code 64 | model and transistors |
+| Whole ADC converts code 341 after pd release, typical | at most 1 LSB | 0 LSB | typical | transistors, extracted, controller in Icarus |
+| Eight DC conversions, codes 32 to 480, after trim | at most 2 LSB | 1 LSB | slow, code 32 | transistors, extracted, controller in Icarus |
+| Average power at 12.5 kS/s, typical | at most 3 uW | no value in this run | typical | transistors |
+| Comparator current with gating over the same comparator held on, typical | at most 0.5 | 0.193 | typical | extracted |
+| Comparator resolves 0.9 mV within the evaluation window (slack) | at least 0 ns | 397 ns | fast | extracted |
+| Comparator input-referred noise, .noise estimate | at most 600 uV | 143 uV | fast | extracted |
+| Comparator noise of the drawn core alone, .noise estimate | at most 600 uV | 143 uV | fast | extracted (`signoff run signoff/sar_core.toml`) |
+| Largest trim step, typical | at most 2.5 mV | 2.486 mV | typical | extracted |
+| Trim range, the smaller side, typical | at least 35 mV | 36.24 mV | typical | extracted |
+| Trim step at slow and fast, printed | none | 2.07 to 2.94 mV | slow, fast | extracted |
+| Offset after trim, 20 samples at the trim condition | at most 1 LSB | 0.75 LSB | typical, sample 18 | extracted |
+| Offset after trim, stretch | at most 0.5 LSB | 0.75 LSB (not met) | typical, sample 18 | extracted |
+| Untrimmed offset sigma, 20 samples, printed | none | 1.95 mV | typical | extracted |
+| Offset at slow and fast of dies trimmed at 1.8 V, 27 C, printed | none | 0.82 LSB largest | slow | extracted |
+| SNDR, 1019/2048 tone, 2048 samples, slow, with mismatch | at least 49 dB | 53.34 dB | slow, sample 4 | model |
+| Model against transistors on the eight DC codes | at most 1 LSB | 1 LSB | slow, code 128 | model and transistors |
 | Controller's self-checking bench around the model: failures | 0 | 0 | | RTL and model |
 | Unknown outputs after reset, Icarus | 0 | 0 | | synthesised netlist |
 | Controller through the OpenROAD flow: routing violations | 0 | 0 | | routed layout |
 | Controller worst slack, slow library, 5 % derate | at least 0 ns | 0.593 ns | | routed layout |
-| Controller worst slack, fast library, 5 % derate | at least 0 ns | 0.106 ns | | routed layout |
+| Controller worst slack, fast library, 5 % derate | at least 0 ns | 0.108 ns | | routed layout |
 
 The stretch trimmed-offset row is not met: 15 steps must reach 35 mV, so the mean step is at
 least 2.334 mV, and a die can be left about half a step (1.17 mV, 0.66 LSB) from vref.
 
-The project's own rows, from the same run:
+The project's own rows, from the same runs:
 
 | Row | Limit | Value | Where | Source |
 |---|---|---|---|---|
-| Sampling switch resistance over 0.045 to 0.855 V | at most 10 kohm | 2.29 kohm | slow | schematic |
-| Sampling switch off-leakage onto the top plate | at most 150 pA | 5.4 pA | fast | schematic |
-| Current in power-down with the clock running, typical | at most 20 nA | 14.4 nA | typical | sar_core extracted |
-| Same, fast corner, printed | none | 82.3 nA | fast | sar_core extracted |
-| Codes equal to the 2 ns reference (doc/reference_codes.md) | 0 LSB | 0 LSB | every corner | sar_core extracted |
-| SNDR at typical without mismatch | at least 49 dB | 54.81 dB | typical | model |
-| Nominal die's trim word against the whole-ADC benches' word | 0 | 0 | typical | sar_core extracted |
+| DAC's DNL from the bit weights, 20 mismatch samples | within 0.75 LSB | 0.25 LSB | typical, sample 19 | extracted DAC (`signoff run signoff/sar_dac.toml`) |
+| Sampling switch resistance over 0.045 to 0.855 V | at most 10 kohm | 2.35 kohm | slow | extracted switch (`signoff run signoff/sar_switch.toml`) |
+| Sampling switch off-leakage onto the top plate | at most 150 pA | 5.5 pA | fast | same |
+| Current in power-down with the clock running, typical | at most 20 nA | 14.4 nA | typical | transistors, extracted |
+| Same, fast corner, printed | none | 82.6 nA | fast | transistors, extracted |
+| Codes equal to the 2 ns reference (doc/reference_codes.md) | 0 LSB | 0 LSB | every corner | transistors, extracted |
+| Power deck's two codes equal to the reference | 0 LSB | no value in this run | typical | transistors |
+| SNDR at typical without mismatch | at least 49 dB | 53.57 dB | typical | model |
+| Nominal die's trim word against the whole-ADC benches' word | 0 | 0 | typical | extracted |
 
 ## Plots
 
