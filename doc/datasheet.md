@@ -240,30 +240,45 @@ includes the process and supply shift of the trip point as well as the temperatu
 
 | Figure | Value | Source |
 |---|---|---|
-| Average power at 12.5 kS/s, typical | 1.08 uW (at most 3; stretch 1.5) | whole ADC on transistors: sar_core extracted, controller as kit cells, other blocks schematic |
+| Average power at 12.5 kS/s, typical | 1.08 uW (at most 3; stretch 1.5) | whole ADC on transistors: sar_core extracted, controller as kit cells, other blocks schematic (CI run at 344ebeb; the run at ef0d258 gave no value) |
 | Comparator average current gated, over the same comparator held on, typical | 0.193 | sar_core extracted |
 | Analog blocks' energy per conversion, typical (bias, comparator and window, DAC drivers) | 43.9 pJ | model, from block simulations |
-| Current in power-down with the clock running, I(vdd) + I(ibias pin), typical | 14.4 nA (at most 20) | whole ADC on transistors |
-| Same, fast corner (1.98 V, 70 C) | 82.3 nA | same |
+| Current in power-down with the clock running, I(vdd) + I(ibias pin), typical | 14.4 nA (at most 20) | whole ADC on transistors, front end and core extracted |
+| Same, fast corner (1.98 V, 70 C) | 82.6 nA | same |
 
 Power is VDD times the mean of I(vdd) plus the ibias pin current, over one conversion after a
 settling one, with start held high. In power-down the clock gate stops every register and the
 window timer, the ibias pin is opened and nbias is pulled to ground, so the remaining current is
 leakage; it rises about six-fold at the fast corner.
 
+The power deck runs on a copy of the top level whose blocks draw their supply through their
+own branches (tools/split_supplies.py) and prints each block's share. At 015a38e (sar_core
+extracted, the other blocks schematic, no bypass), `signoff sim signoff/caudal_sar.toml power
+--corner typical` read 1.0815 uW in all, the figure of the unsplit deck:
+
+| Block | Power at 12.5 kS/s | Source |
+|---|---|---|
+| DAC drivers | 416 nW | transistors |
+| Controller | 316 nW | transistors (kit cells) |
+| Comparator core with its bias mirror | 155 nW | transistors, sar_core extracted |
+| Window timer | 103 nW | transistors |
+| Bias pin (vdd times its current) | 90 nW | transistors |
+| Test-pin buffer | 0.5 nW | transistors |
+| Sampling switch | 0.4 nW | transistors |
+
 The analog blocks' share, split by block from the model's block simulations at typical
-(doc/power_split.png, `make linearity` and `make plots` at 344ebeb), is 549 nW of the 1.08 uW:
+(doc/power_split.png, `make linearity` and `make plots` on the drawn front end, doc/plots.md),
+is 563 nW:
 
 | Block | Energy per conversion | Power at 12.5 kS/s | Source |
 |---|---|---|---|
-| DAC drivers (mean over the SNDR record's conversions) | 21.6 pJ | 270 nW | model |
+| DAC drivers (mean over the SNDR record's conversions) | 22.8 pJ | 285 nW | model |
 | Comparator and window timer (9 decisions) | 14.4 pJ | 180 nW | model |
 | Bias pin (vdd times the nominal 50 nA) | 7.2 pJ | 90 nW | model |
 | Static, other | 0.7 pJ | 9 nW | model |
 
-The rest of the power bench's 1.08 uW, about 0.53 uW, is the controller and what the model
-leaves out (switch leakage, crowbar on slow edges); that difference sets a model figure against
-a transistor one and is an estimate.
+The model's DAC energy counts the plate edges only; the transistor split's 416 nW also holds
+the drivers' crowbar and the bit lines' own capacitance.
 
 ## Controller
 
