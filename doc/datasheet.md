@@ -277,8 +277,8 @@ is 563 nW:
 | Bias pin (vdd times the nominal 50 nA) | 7.2 pJ | 90 nW | model |
 | Static, other | 0.7 pJ | 9 nW | model |
 
-The model's DAC energy counts the plate edges only; the transistor split's 416 nW also holds
-the drivers' crowbar and the bit lines' own capacitance.
+The model's DAC figure is taken from the plate edges of its block simulation; the DAC's
+supply branch on transistors reads 131 nW more, which these runs do not split further.
 
 ## Controller
 
