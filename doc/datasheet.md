@@ -85,11 +85,11 @@ drawn afresh for each decision from a seeded Gaussian.
 
 | Figure | Value | Source |
 |---|---|---|
-| SNDR, coherent 1019/2048 tone, 2048 samples, slow, 10 mismatch samples | 54.25 to 54.59 dB (at least 49) | model |
-| ENOB at slow, same record | 8.72 bits or more | model |
-| SNDR at typical without mismatch | 54.81 dB | model |
+| SNDR, coherent 1019/2048 tone, 2048 samples, slow, 10 mismatch samples | 53.34 to 53.73 dB (at least 49) | model, run at ef0d258 |
+| SNDR at slow without mismatch (`make linearity`) | 53.52 dB | model |
+| SNDR at typical without mismatch | 53.57 dB | model, run at ef0d258 |
 | Model against transistors on the eight DC codes at every corner | at most 1 LSB | model and transistors |
-| Bit weights at typical, bit 8 to bit 0 | 256.15, 127.96, 64.08, 32.03, 16.01, 8.01, 4.00, 2.00, 1.00 LSB | DAC schematic with sar_core extracted |
+| Bit weights at typical, bit 8 to bit 0 | 256.37, 128.04, 64.12, ... LSB (tests/cases/dac_weights_run.log) | extracted DAC, `dac_weights` bench without mismatch |
 | Comparator noise in the model at typical | 110 uV rms (.noise estimate) | sar_core extracted |
 
 The model's INL and DNL over every code at each corner, without mismatch (`make linearity`,
@@ -209,16 +209,16 @@ the same test). The earlier defaults, a
 
 | Figure | Value | Source |
 |---|---|---|
-| Largest step between adjacent words, typical | 2.486 mV (at most 2.5) | sar_core extracted, front end schematic |
-| Shift reached at both ends, the smaller side, typical | 36.17 mV (at least 35) | same |
-| Largest step at slow and fast, printed | 2.09 to 2.96 mV | same |
-| Untrimmed offset, sigma of 20 mismatch samples | 1.32 mV | same |
-| Trimmed offset, worst of 20 samples at 1.8 V and 27 C | 0.72 LSB (at most 1) | same |
-| Offset at word 0 without mismatch (the drawn core's systematic offset), typical | -4.67 mV | same |
-| Offset at word -2, the nominal trim word, without mismatch, typical | +0.10 mV | same |
+| Largest step between adjacent words, typical | 2.486 mV (at most 2.5) | core, DAC and switch extracted, run at ef0d258 |
+| Shift reached at both ends, the smaller side, typical | 36.24 mV (at least 35) | same |
+| Largest step at slow and fast, printed | 2.07 to 2.94 mV | same |
+| Untrimmed offset, sigma of 20 mismatch samples | 1.95 mV | same |
+| Trimmed offset, worst of 20 samples at 1.8 V and 27 C | 0.75 LSB (at most 1) | same |
+| Offset at word 0 without mismatch (the drawn core's systematic offset), typical | -4.75 mV | same (doc/plots.md) |
+| Offset at word -2, the nominal trim word, without mismatch, typical | +0.02 mV | same (doc/plots.md) |
 | Word that the procedure picks for the nominal die | -2, equal to the whole-ADC benches' | same |
 
-The offset is the input's trip point minus vref. The drawn core trips 4.67 mV below vref at
+The offset is the input's trip point minus vref. The drawn core trips 4.75 mV below vref at
 word 0 with no mismatch, so the nominal die trims to word -2. The offset against the trim word
 is plotted in doc/trim_sweep.png.
 
@@ -229,11 +229,11 @@ inversion grows with absolute temperature. A die trimmed at 27 C is therefore ov
 when hot and under-corrected when cold. At 70 C it is left with about 0.14 times its untrimmed
 offset, of the opposite sign, and at 0 C with about 0.09 times, of the same sign (from the
 ratio of absolute temperatures, 343 K and 273 K against 300 K). With the untrimmed sigma of
-1.32 mV, a 3-sigma die (4.0 mV) drifts by about 0.55 mV (0.3 LSB) at 70 C.
+1.95 mV, a 3-sigma die (5.9 mV) drifts by about 0.82 mV (0.47 LSB) at 70 C.
 
 The `trim` bench trims each of 20 mismatch samples at 1.8 V and 27 C and then measures the
 offset at the slow corner (1.62 V, 0 C) and the fast corner (1.98 V, 70 C). The largest offset
-of those dies was 0.92 LSB, at the fast corner (sar_core extracted, front end schematic). It
+of those dies was 0.82 LSB, at the slow corner (core, DAC and switch extracted, run at ef0d258). It
 includes the process and supply shift of the trip point as well as the temperature drift.
 
 ## Power
@@ -353,7 +353,7 @@ doc/plots.md.
 
 | Plot | Content | Source |
 |---|---|---|
-| doc/trim_sweep.png | offset and step against trim word, typical | sar_core extracted, front end schematic |
+| doc/trim_sweep.png | offset and step against trim word, typical | core, DAC and switch extracted |
 | doc/model_linearity.png | transfer at the three corners and DNL against code | model |
 | doc/model_spectrum.png | output spectrum of the SNDR record, slow corner without mismatch | model |
 | doc/power_split.png | energy per conversion of the analog blocks, typical | model, from block simulations |
