@@ -117,3 +117,34 @@ def test_parameter_file(tmp_path, vdd, code, want):
     out = subprocess.run(["ngspice", "-b", "t.sp"], cwd=tmp_path, capture_output=True, text=True,
                          timeout=60).stdout
     assert float(re.search(r"^ref = (\S+)", out, re.M).group(1)) == want
+
+
+def test_run_time_and_commits_of_code_parts(tmp_path):
+    # a corner run in two parts: its first codes, then the rest at another commit
+    for part, cpu in (("typical", 600), ("typical_codes_127_128", 1200), ("slow", 60),
+                      ("fast", 60), ("kit", 60)):
+        (tmp_path / f"{part}.cpu_s").write_text(f"{cpu}\n")
+    (tmp_path / "typical.commit").write_text("abc1234\n")
+    (tmp_path / "typical_codes_127_128.commit").write_text("def5678\n")
+    assert reference.run_time(tmp_path, ".") == pytest.approx(33.0)
+    commits = reference.run_commits(tmp_path, ".")
+    assert commits["typical"] == "abc1234"
+    assert commits["typical_codes_127_128"] == "def5678"
+    assert commits["slow"] == "not recorded"
+
+
+def test_run_time_needs_every_part(tmp_path):
+    for part in ("slow", "slow_codes_127", "fast", "kit"):
+        (tmp_path / f"{part}.cpu_s").write_text("60\n")
+    with pytest.raises(SystemExit, match="no run time for typical"):
+        reference.run_time(tmp_path, ".")
+
+
+def test_part_folder_names_codes():
+    assert reference.part_folder("slow") == "slow"
+    assert reference.part_folder("slow", [127, 480]) == "slow_codes_127_480"
+
+
+def test_unknown_code_fails(tmp_path):
+    with pytest.raises(SystemExit, match=r"codes \[100\]"):
+        reference.simulate(tmp_path, "out", 1, "typical", [100])
