@@ -37,3 +37,18 @@ def test_garbled_line_fails():
     ("noise_uv", "100..650", "missed"), ("noise_uv", "1..2..3", "not read")])
 def test_judge(name, value, verdict):
     assert crossings.judge(name, value) == verdict
+
+
+def test_drawn_cells_read_from_configuration(tmp_path):
+    config = tmp_path / "c.toml"
+    config.write_text('[[cell]]\nname = "a"\nlayout = "a.gds"\n\n[[cell]]\nname = "k"\n'
+                      'parasitics = "c"\n\n[[cell]]\nname = "b"\nlayout = "b.gds"\n')
+    assert crossings.drawn_cells(str(config)) == ["a", "b"]
+
+
+def test_record_names_drawn_blocks():
+    corner = {"name": "c", "process": "ss", "vdd": 1.62, "temp": 0}
+    text, failures = crossings.record({(bench, "c"): "" for bench in crossings.BENCHES}, [corner],
+                                      "abc1234", "2026-12-25", ["sar_dac", "sar_core"])
+    assert "(sar_dac, sar_core) from their extracted layouts" in text
+    assert failures == len(crossings.BENCHES)

@@ -57,6 +57,12 @@ def judge(name, value):
     return "met" if met else "missed"
 
 
+def drawn_cells(config="signoff/caudal_sar.toml"):
+    """The cells that the models configuration simulates from their layouts."""
+    cells = tomllib.loads(Path(config).read_text()).get("cell", [])
+    return [cell["name"] for cell in cells if "layout" in cell]
+
+
 def run(bench, corner, out_root):
     out = out_root / f"{corner}.{bench}"
     command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0",
@@ -65,14 +71,15 @@ def run(bench, corner, out_root):
     return bench, corner, result.stdout + result.stderr
 
 
-def record(results, corners, commit, date):
+def record(results, corners, commit, date, drawn=()):
     lines = [
         "# Crossings",
         "",
         f"Written by tools/crossings.py from `make crossings` at commit {commit}, {date}.",
-        "sar_core from its extracted layout, the other blocks from their schematics (as listed in",
-        "signoff/caudal_sar.toml at that commit), no mismatch. Limits are the sign-off rows' where a",
-        "row exists; elsewhere the figure is printed. A range a..b covers a bench's several runs.",
+        "The blocks as signoff/caudal_sar.toml lists them at that commit: those with a layout",
+        f"({', '.join(drawn) or 'none'}) from their extracted layouts, the rest from their",
+        "schematics; no mismatch. Limits are the sign-off rows' where a row exists; elsewhere the",
+        "figure is printed. A range a..b covers a bench's several runs.",
         "",
         "| crossing | process, supply, temperature, passives | bench | figures | state |",
         "|---|---|---|---|---|",
@@ -131,7 +138,8 @@ def main(argv=None):
             (out_root / f"{corner}.{bench}.log").write_text(output)
     commit = args.commit or subprocess.run(["git", "rev-parse", "--short", "HEAD"],
                                            capture_output=True, text=True).stdout.strip() or "unknown"
-    text, failures = record(results, corners, commit, datetime.date.today().isoformat())
+    text, failures = record(results, corners, commit, datetime.date.today().isoformat(),
+                            drawn_cells())
     Path(args.record).write_text(text)
     print(text)
     return 1 if failures else 0
