@@ -148,3 +148,14 @@ def test_part_folder_names_codes():
 def test_unknown_code_fails(tmp_path):
     with pytest.raises(SystemExit, match=r"codes \[100\]"):
         reference.simulate(tmp_path, "out", 1, "typical", [100])
+
+
+def test_commits_line_says_what_changed():
+    line = reference.commits_line(
+        {"typical": "abc1234", "slow": "def5678 with uncommitted changes", "kit": "not recorded",
+         "fast": "0123456"},
+        {"abc1234": ["signoff/caudal_sar.toml"], "def5678": [], "0123456": None})
+    assert "typical at abc1234 (inputs changed since: signoff/caudal_sar.toml)" in line
+    assert "slow at def5678 with uncommitted changes (inputs unchanged since)" in line
+    assert "fast at 0123456 (inputs since: not known)" in line
+    assert "kit at not recorded;" in line
