@@ -193,7 +193,9 @@ the signoff runs that the README's results table names.
      - closed: X's extracted wiring is 249.5 fF, of which 133.9 fF to vss and 115.7 fF from
        each unit's contact to its own plate, which steps with the unit and is part of its
        weight; the shunt is 502.1 Cu and the gain moved under 0.1 LSB at code 480 at every
-       corner (doc/failures/dac-shunt-refit.md); DNL 0.25 LSB worst of 20 samples
+       corner (doc/failures/dac-shunt-refit.md); DNL 0.25 LSB worst of 20 samples; the
+       2 ns reference rerun on the drawn front end read the same 27 codes as on the schematic
+       (doc/reference_codes.md)
    * - E4
      - The README's run-time table sums wall times of runs that shared eight cores and calls
        them CPU times
@@ -232,7 +234,9 @@ the signoff runs that the README's results table names.
        front end); the power deck runs on the split copy and its codes must equal the reference
      - project row reference_power; the rerun at 015a38e (doc/failures/whole-adc-bypass-latch.md)
      - closed: at 015a38e the split copy read 255 and 251 with bypass and 255 twice without it
-       (1.0815 uW, the figure of the unsplit deck)
+       (1.0815 uW, the figure of the unsplit deck); with the DAC and switch drawn the split
+       copy needed ngspice's sparse solver in place of KLU to finish
+       (doc/failures/power-deck-klu-split-supplies.md)
    * - M1
      - CTS puts a root buffer on clk, which toggles in power-down once the routed netlist is in
        the pd_current bench

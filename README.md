@@ -230,8 +230,10 @@ writes from block simulations at the run's corner and mismatch sample; the `mode
 - `doc/datasheet.md`: the IP's datasheet, every figure with its source and run
 - `doc/reference_codes.md`, `doc/transitions.md`, `doc/crossings.md`, `doc/model_linearity.md`,
   `doc/plots.md`: the short-step reference, the four code transitions, the crossings, the
-  model's linearity and the plots' runs. The reference runs were made at 8912896 on the
-  schematic front end; CI's codes on the drawn front end equal them, and the part of the
-  reference rerun on the drawn front end read the same codes (signoff/pending). The crossings
-  are from 344ebeb, before the front end was drawn
+  model's linearity and the plots' runs. The reference runs were made on the drawn front end
+  (at 09bf8ea and 4e44d37, whose inputs differ from the record's commit only in
+  signoff/caudal_sar.toml) and read the same 27 codes as the earlier record on the schematic
+  front end. The crossings are from the drawn front end as well; one of their 20 figures,
+  function at ff_1v98_70c_passives_high, missed at the 20 ns step limit and read right at 2 ns
+  (doc/failures/whole-adc-output-latch-hold-flip.md)
 - `signoff/pending`: every row not met yet and every part not built yet, with its reason

@@ -1,0 +1,43 @@
+# CI over its 30 minutes on eight cores
+
+CI is aimed at 30 minutes of wall time on eight cores (review M3). With the DAC and the switch
+drawn and bypass off in every deck where a latch closes (review E7), it takes close to twice that.
+
+## Attempts
+1. ef0d258: the four configurations started at once, the longest first (tools/signoff_all.sh),
+   the drawn blocks' extractions in seconds. 71.5 minutes of wall time, 390 CPU-minutes of
+   simulation without the power run, which signoff stopped at its 30-minute limit; for about
+   40 minutes the machine also ran nine 2 ns reference conversions.
+2. The queue, read from that run's folders: signoff starts a configuration's runs in the order
+   of its rows, the locked rows first, eight at a time. The power row is third, behind
+   function and dc_codes' 24 conversions, so the power run, the longest single run, began 38
+   minutes in. Moving the bench entries in signoff/caudal_sar.toml changes nothing, and the
+   locked rows' order is not the project's to change.
+3. RESULT_OF_FINAL_RUN
+
+## Cause
+The work itself, measured on this machine:
+- One whole-ADC conversion (convert, typical, code 255, 20 ns step limit) takes 175 CPU-seconds
+  of ngspice alone on an idle machine: 13,805 accepted and 4,193 rejected time points, 59,308
+  Newton iterations, 116 of its 165 seconds in device evaluation. The controller runs in
+  Icarus; the deck has 688 MOSFETs, 428 of them in the extracted sar_core, and about 360 of
+  those are the trim word's thermometer decoder (73 kit cells) and its switches, which hold
+  still through every conversion but are evaluated at every iteration without bypass.
+- Eight runs at once are each about 1.5 times slower than one beside a single other run (the
+  same 18 us deck: 21.2 s of analysis, 26.6 to 37.4 s with eight at once, mean 32.5 s): the
+  eight virtual cores give about five cores' worth of ngspice.
+- The rows fix the number of runs: 24 conversions (dc_codes, model_agree), 61 trims
+  (offset_trimmed at three corners with 20 samples, and the nominal die), 11 model runs (sndr
+  at slow with 10 samples, sndr_typical), 3 trim sweeps, 3 cmp_resolve runs and the power run,
+  which alone takes about 25 CPU-minutes of ngspice for its two conversions with the
+  controller as kit cells.
+In all about 250 CPU-minutes on an idle core, so about 50 minutes of this machine however the
+runs are ordered.
+
+## What would fix it
+Fewer devices evaluated at each step of the front-end decks. The trim decoder is more than
+half of the MOSFETs in every whole-ADC and front-end deck and does nothing between trims; a
+trim array whose word drives its switches without a decoder of kit cells, or one with far
+fewer gates, would cut every such deck by roughly a third. That is a change to the drawn core,
+whose redraw by intent (review E6) is the next step; until then ci_time stays in
+signoff/pending.
