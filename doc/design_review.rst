@@ -263,7 +263,8 @@ the signoff runs that the README's results table names.
      - the README's run-time table: each configuration's wall time and the longest chain
      - closed: Magic extracted a 612-unit trial array in 2.2 s and signoff's whole DAC check
        takes under a minute, so the chain is the slowest whole-ADC run; CI's wall time is in
-       the README
+       the README. CI itself is still over 30 minutes (54.4 at d30788f: signoff/pending,
+       ci_time, doc/failures/ci-time-30-minutes.md)
    * - M4
      - The flow sizes the controller's die by utilisation and places pins freely, so fixed
        segments in the top level end on nothing after any RTL change

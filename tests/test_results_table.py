@@ -153,3 +153,14 @@ def test_time_section_names_the_chain(tmp_path):
     assert "the extraction of sar_dac (6.0 minutes" in text
     assert "convert slow_code_480 (15.0 minutes" in text
     assert f"| {NAMES[0]} | convert | 1 | 6.7 | 6.7 | 7 |" in text
+
+
+def test_link_to_older_file_not_counted(tmp_path):
+    # a run folder links to the controller's compiled netlist, built long before the run
+    built = tmp_path / "sar_ctrl_cosim.vvp"
+    built.write_text("x")
+    os.utime(built, (10, 10))
+    run = tmp_path / "spec" / "convert" / "fast_code_480"
+    make_run(run, 1000, 1000 + 420, 60)
+    (run / "cosim4958").symlink_to(built)
+    assert results_table.run_times(tmp_path / "spec")["convert"][3] == pytest.approx(7.0)

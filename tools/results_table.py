@@ -18,8 +18,11 @@ CPU_LINE = re.compile(r"^run cpu seconds: ([0-9.]+)\s*$", re.M)
 
 
 def run_minutes(run_folder):
-    """Wall time of one run from its files: the first written at its start, the last at its end."""
-    times = [path.stat().st_mtime for path in run_folder.rglob("*") if path.is_file()]
+    """Wall time of one run from its files: the first written at its start, the last at its end.
+    Links are left out: a run's link to a file built before it (the controller's compiled
+    netlist) carries that file's time."""
+    times = [path.stat().st_mtime for path in run_folder.rglob("*")
+             if path.is_file() and not path.is_symlink()]
     if len(times) < 2:
         raise ValueError(f"{run_folder} holds no finished run")
     return (max(times) - min(times)) / 60

@@ -68,14 +68,14 @@ with vref = 0.45 V from the host. The zero therefore moves with the supply: 0 V 
 ## Results
 
 <!-- results: written by tools/results_table.py -->
-From `signoff run signoff/caudal_sar.toml` at commit ef0d258, 2026-12-25: verdict SIGNOFF FAIL. sar_core (the comparator with its trim array and the bias mirror), sar_dac (the capacitor array with its drivers) and sar_switch are simulated from their extracted layouts in every bench; the window timer, the logic and the wires between blocks from their schematics and estimates, and every kit cell from its own extracted layout. The SNDR rows are figures of the real-number model, whose parameters come from block simulations of those netlists in the same run; the logic rows come from Icarus and the flow rows from the routed controller. signoff's status reads 'on the schematic' for a bench in which any block is a schematic. Rows that are not met stand in signoff/pending with their reasons.
+From `signoff run signoff/caudal_sar.toml` at commit d30788f, 2026-12-26: verdict SIGNOFF PASS. sar_core (the comparator with its trim array and the bias mirror), sar_dac (the capacitor array with its drivers) and sar_switch are simulated from their extracted layouts in every bench; the window timer, the logic and the wires between blocks from their schematics and estimates, and every kit cell from its own extracted layout. The SNDR rows are figures of the real-number model, whose parameters come from block simulations of those netlists in the same run; the logic rows come from Icarus and the flow rows from the routed controller. signoff's status reads 'on the schematic' for a bench in which any block is a schematic. Rows that are not met stand in signoff/pending with their reasons.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Whole ADC on transistors converts one DC input (code 341) after power-down release, typical | at most 1 | 0 | LSB | typical | 0 | 0 | met |
 | Eight DC conversions, whole ADC on transistors after trim, codes 32 to 480 | at most 2 | 1 | LSB | slow code=32 | 0 | 1 | met |
-| Whole-ADC average power at 12.5 kS/s on transistors, typical | at most 3 |  | uW |  |  |  | not measured |
-| Whole-ADC average power, stretch | at most 1.5 |  | uW |  |  |  | not measured (stretch) |
+| Whole-ADC average power at 12.5 kS/s on transistors, typical | at most 3 | 1.1303 | uW | typical | 1.1303 | 1.1303 | met |
+| Whole-ADC average power, stretch | at most 1.5 | 1.1303 | uW | typical | 1.1303 | 1.1303 | met (stretch) |
 | Comparator average current with gating over the same comparator held on, typical, extracted | at most 0.5 | 0.19317 |  | typical | 0.19317 | 0.19317 | met |
 | Comparator resolves 0.9 mV beyond its trip point within the evaluation window, extracted | at least 0 | 397.44 | ns | fast | 397.44 | 593.39 | met |
 | Comparator input-referred noise, .noise estimate, extracted | at most 600 | 142.54 | uV | fast | 93.112 | 142.54 | met |
@@ -97,24 +97,24 @@ From `signoff run signoff/caudal_sar.toml` at commit ef0d258, 2026-12-25: verdic
 | Current into the macro in power-down with the clock running, fast corner, printed | no limit | 82.639 | nA | fast | 82.639 | 82.639 | measured (stretch) |
 | Whole-ADC DC codes equal to the committed 2 ns reference, controller under d_cosim | at most 0 | 0 | LSB | typical code=32 | 0 | 0 | met |
 | Code 341 after power-down release equal to the committed 2 ns reference, typical | at most 0 | 0 | LSB | typical | 0 | 0 | met |
-| Power deck's two conversions of code 255 equal to the committed 2 ns reference, typical | at most 0 |  | LSB |  |  |  | not measured |
+| Power deck's two conversions of code 255 equal to the committed 2 ns reference, typical | at most 0 | 0 | LSB | typical | 0 | 0 | met |
 | SNDR, coherent 1019/2048 tone on a 2048-sample record, typical, model without mismatch | at least 49 | 53.569 | dB | typical | 53.569 | 53.569 | met |
 | Trim word picked for the nominal die against the whole-ADC decks' word, at the trim condition | at most 0 | 0 |  | typical | 0 | 0 | met |
 
-From `signoff run signoff/sar_dac.toml` at commit ef0d258, 2026-12-25: verdict SIGNOFF PASS. DRC, LVS and extraction of the drawn DAC; its row is measured on the extracted array.
+From `signoff run signoff/sar_dac.toml` at commit d30788f, 2026-12-26: verdict SIGNOFF PASS. DRC, LVS and extraction of the drawn DAC; its row is measured on the extracted array.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | DNL from the bit weights of the extracted array, 20 mismatch samples | at most 0.75 | 0.2513 | LSB | typical sample 19 | 0.1462 | 0.2513 | met |
 
-From `signoff run signoff/sar_switch.toml` at commit ef0d258, 2026-12-25: verdict SIGNOFF PASS. DRC, LVS and extraction of the drawn switch; its rows are measured on the extracted switch loaded by the DAC's schematic.
+From `signoff run signoff/sar_switch.toml` at commit d30788f, 2026-12-26: verdict SIGNOFF PASS. DRC, LVS and extraction of the drawn switch; its rows are measured on the extracted switch loaded by the DAC's schematic.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Sampling switch resistance over the input range of the SNDR tone (0.045 to 0.855 V), extracted | at most 10 | 2.3476 | kohm | slow | 2.3476 | 2.3476 | met |
 | Sampling switch off-leakage onto the DAC top plate, extracted | at most 150 | 5.5171 | pA | fast | 5.5171 | 5.5171 | met |
 
-From `signoff run signoff/sar_core.toml` at commit ef0d258, 2026-12-25: verdict SIGNOFF PASS. DRC, LVS and extraction of the drawn core.
+From `signoff run signoff/sar_core.toml` at commit d30788f, 2026-12-26: verdict SIGNOFF PASS. DRC, LVS and extraction of the drawn core.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -124,64 +124,58 @@ From `signoff run signoff/sar_core.toml` at commit ef0d258, 2026-12-25: verdict 
 ### Run times
 
 <!-- run times: written by tools/results_table.py -->
-From the clean-clone `.ci/run` of commit ef0d258 (2026-12-25) on 8 cores, with an empty HOME:
-71.5 minutes of wall time in all, 423 CPU-minutes of user time. This table was not written by
-tools/results_table.py, which fails on a run without its CPU line: the power run was stopped
-at signoff's 30-minute limit and printed none (its bench now has 60 minutes). For about 40
-minutes of that run the machine also ran nine 2 ns reference conversions, so its wall times are
-longer than a clean run's; CPU times are each run's own (tools/run_cpu.py).
+From the signoff runs of commit d30788f, 2026-12-26: every configuration started at once on 8 cores (tools/signoff_all.sh), 53.6 minutes of wall time in all.
 
 | configuration | wall minutes, faults included |
 |---|---|
-| caudal_sar | 70.5 |
-| sar_dac | 1.2 |
-| sar_switch | 1.5 |
-| sar_core | 2.5 |
+| caudal_sar | 53.6 |
+| sar_dac | 0.9 |
+| sar_switch | 1.1 |
+| sar_core | 1.9 |
+
+CPU time of each run is its processes' own (user and system time, from the kernel's accounting, printed by tools/run_cpu.py at the end of the run). The wall time of a run is longer wherever more runs than cores were going at once.
 
 | configuration | bench | runs | CPU-minutes a run, mean | longest | CPU-minutes in all |
 |---|---|---|---|---|---|
-| caudal_sar | cmp_current | 1 | 7.0 | 7.0 | 7 |
+| caudal_sar | cmp_current | 1 | 6.8 | 6.8 | 7 |
 | caudal_sar | cmp_noise | 3 | 0.5 | 0.5 | 1 |
-| caudal_sar | cmp_resolve | 3 | 10.6 | 11.7 | 32 |
-| caudal_sar | convert | 24 | 8.0 | 8.5 | 192 |
+| caudal_sar | cmp_resolve | 3 | 9.8 | 11.1 | 29 |
+| caudal_sar | convert | 24 | 7.6 | 7.8 | 182 |
 | caudal_sar | flow | 1 | 2.5 | 2.5 | 3 |
-| caudal_sar | function | 1 | 6.0 | 6.0 | 6 |
+| caudal_sar | function | 1 | 5.9 | 5.9 | 6 |
 | caudal_sar | logic | 1 | 0.1 | 0.1 | 0 |
-| caudal_sar | model | 11 | 2.1 | 2.2 | 23 |
+| caudal_sar | model | 11 | 2.1 | 2.3 | 23 |
 | caudal_sar | pd_current | 2 | 1.3 | 1.4 | 3 |
-| caudal_sar | power | 1 | stopped at 30 wall minutes | | |
-| caudal_sar | trim | 61 | 1.4 | 2.6 | 84 |
-| caudal_sar | trim_sweep | 3 | 12.0 | 14.0 | 36 |
-| sar_dac | dac_weights | 20 | 0.0 | 0.0 | 1 |
+| caudal_sar | power | 1 | 28.2 | 28.2 | 28 |
+| caudal_sar | trim | 61 | 1.3 | 2.2 | 79 |
+| caudal_sar | trim_sweep | 3 | 11.2 | 12.5 | 34 |
+| sar_dac | dac_weights | 20 | 0.0 | 0.1 | 1 |
 | sar_switch | switch | 2 | 0.3 | 0.3 | 1 |
 | sar_core | cmp_noise | 3 | 0.5 | 0.5 | 1 |
 
-In all 390 CPU-minutes of simulation without the power run, about 49 minutes of eight cores,
-so CI is over its 30 minutes (signoff/pending, ci_time). The drawn blocks' extractions take
-seconds; the longest chain is the power run itself, about 30 CPU-minutes.
+In all 399 CPU-minutes of simulation. The longest chain is in caudal_sar: the extraction of sar_core (0.0 minutes of wall time), which every whole-ADC bench waits for, then its slowest run, power typical (28.3 minutes of wall time).
 <!-- end of run times -->
 
 ## Status
 
 The front end is drawn: the DAC and the sampling switch have their own Magic scripts and
 configurations, and with sar_core they are simulated from their extracted layouts in every
-bench. In the clean-clone run named above, sar_dac.toml, sar_switch.toml and sar_core.toml
-ended SIGNOFF PASS, and caudal_sar.toml met every row but the power deck's three, whose run was
-stopped at signoff's 30-minute limit (SIGNOFF FAIL); every planted fault was caught. The whole
-ADC converts within 1 LSB at every corner on the drawn front end and equals the 2 ns reference,
-the DAC's DNL is 0.25 LSB worst of 20 samples, the trim step is 2.49 mV with 36.2 mV of range,
-the trimmed offset is 0.75 LSB worst of 20 samples, and the model reads an SNDR of 53.34 dB or
-more at slow and agrees with the transistors within 1 LSB on every DC code and within 0.25 LSB
-at four code transitions (doc/transitions.md).
+bench. The clean-clone `.ci/run` of d30788f with an empty HOME passed (exit 0, 364 tests,
+54.4 minutes): all four configurations ended SIGNOFF PASS, every row of the specification met
+and every planted fault caught. The whole ADC converts within 1 LSB at every corner on the
+drawn front end and equals the 2 ns reference made on it, it draws 1.13 uW at typical with the
+controller as kit cells, the DAC's DNL is 0.25 LSB worst of 20 samples, the trim step is
+2.49 mV with 36.2 mV of range, the trimmed offset is 0.75 LSB worst of 20 samples, and the
+model reads an SNDR of 53.34 dB or more at slow and agrees with the transistors within 1 LSB
+on every DC code and within 0.25 LSB at four code transitions (doc/transitions.md).
 
-Still open, with the figures in `signoff/pending`: the power rows in CI (the bench now has 60
-minutes); CI's time, about 49 minutes of eight cores of simulation against its 30 since bypass
-is off; the 2 ns reference on the drawn front end, of which 10 of 28 conversions were made;
-the crossings on the drawn front end; a conversion's CPU time against review D6; and the steps
-of the drawn macro not built yet (the routed controller in the benches, the core redrawn by
-intent, the window timer drawn, the top level). Not met, and printed only: the
-trimmed-offset stretch row (0.5 LSB), which a mean step of at least 2.334 mV (15 steps
-reaching 35 mV) rules out.
+Still open, with the figures in `signoff/pending`: CI's time, 54 minutes against its 30
+(doc/failures/ci-time-30-minutes.md); one crossing at which the 20 ns function deck read 335
+for 341 and the 2 ns deck read right (doc/failures/whole-adc-output-latch-hold-flip.md); a
+conversion's CPU time against review D6; and the steps of the drawn macro not built yet (the
+routed controller in the benches, the core redrawn by intent, the window timer drawn, the top
+level). Not met, and printed only: the trimmed-offset stretch row (0.5 LSB), which a mean step
+of at least 2.334 mV (15 steps reaching 35 mV) rules out.
 
 ## Running it
 

@@ -12,7 +12,8 @@ by the procedure described below.
 Every figure names its source (the real-number model, a schematic simulation, or a simulation
 of the extracted layout) and the run that made it. Unless a line says otherwise, the run is
 `signoff run` on the four configurations in signoff/ of the clean-clone CI run at commit
-ef0d258 (2026-12-25). Three blocks are drawn and every bench simulates them from their
+d30788f (2026-12-26), in which all four ended SIGNOFF PASS. Three blocks are drawn and every
+bench simulates them from their
 extracted layouts: the comparator with its trim array and bias mirror (sar_core), the
 capacitor array with its drivers (sar_dac) and the sampling switch (sar_switch). The window
 timer and the controller are simulated from their schematics with every kit cell from its own
@@ -85,9 +86,9 @@ drawn afresh for each decision from a seeded Gaussian.
 
 | Figure | Value | Source |
 |---|---|---|
-| SNDR, coherent 1019/2048 tone, 2048 samples, slow, 10 mismatch samples | 53.34 to 53.73 dB (at least 49) | model, run at ef0d258 |
+| SNDR, coherent 1019/2048 tone, 2048 samples, slow, 10 mismatch samples | 53.34 to 53.73 dB (at least 49) | model, run at d30788f |
 | SNDR at slow without mismatch (`make linearity`) | 53.52 dB | model |
-| SNDR at typical without mismatch | 53.57 dB | model, run at ef0d258 |
+| SNDR at typical without mismatch | 53.57 dB | model, run at d30788f |
 | Model against transistors on the eight DC codes at every corner | at most 1 LSB | model and transistors |
 | Bit weights at typical, bit 8 to bit 0 | 256.37, 128.04, 64.12, ... LSB (tests/cases/dac_weights_run.log) | extracted DAC, `dac_weights` bench without mismatch |
 | Comparator noise in the model at typical | 110 uV rms (.noise estimate) | sar_core extracted |
@@ -209,7 +210,7 @@ the same test). The earlier defaults, a
 
 | Figure | Value | Source |
 |---|---|---|
-| Largest step between adjacent words, typical | 2.486 mV (at most 2.5) | core, DAC and switch extracted, run at ef0d258 |
+| Largest step between adjacent words, typical | 2.486 mV (at most 2.5) | core, DAC and switch extracted, run at d30788f |
 | Shift reached at both ends, the smaller side, typical | 36.24 mV (at least 35) | same |
 | Largest step at slow and fast, printed | 2.07 to 2.94 mV | same |
 | Untrimmed offset, sigma of 20 mismatch samples | 1.95 mV | same |
@@ -233,14 +234,14 @@ ratio of absolute temperatures, 343 K and 273 K against 300 K). With the untrimm
 
 The `trim` bench trims each of 20 mismatch samples at 1.8 V and 27 C and then measures the
 offset at the slow corner (1.62 V, 0 C) and the fast corner (1.98 V, 70 C). The largest offset
-of those dies was 0.82 LSB, at the slow corner (core, DAC and switch extracted, run at ef0d258). It
+of those dies was 0.82 LSB, at the slow corner (core, DAC and switch extracted, run at d30788f). It
 includes the process and supply shift of the trip point as well as the temperature drift.
 
 ## Power
 
 | Figure | Value | Source |
 |---|---|---|
-| Average power at 12.5 kS/s, typical | 1.08 uW (at most 3; stretch 1.5) | whole ADC on transistors: sar_core extracted, controller as kit cells, other blocks schematic (CI run at 344ebeb; the run at ef0d258 gave no value) |
+| Average power at 12.5 kS/s, typical | 1.13 uW (at most 3; stretch 1.5) | whole ADC on transistors: sar_core, sar_dac and sar_switch extracted, controller as kit cells, window timer schematic (CI run at d30788f) |
 | Comparator average current gated, over the same comparator held on, typical | 0.193 | sar_core extracted |
 | Analog blocks' energy per conversion, typical (bias, comparator and window, DAC drivers) | 43.9 pJ | model, from block simulations |
 | Current in power-down with the clock running, I(vdd) + I(ibias pin), typical | 14.4 nA (at most 20) | whole ADC on transistors, front end and core extracted |
@@ -252,19 +253,22 @@ window timer, the ibias pin is opened and nbias is pulled to ground, so the rema
 leakage; it rises about six-fold at the fast corner.
 
 The power deck runs on a copy of the top level whose blocks draw their supply through their
-own branches (tools/split_supplies.py) and prints each block's share. At 015a38e (sar_core
-extracted, the other blocks schematic, no bypass), `signoff sim signoff/caudal_sar.toml power
---corner typical` read 1.0815 uW in all, the figure of the unsplit deck:
+own branches (tools/split_supplies.py) and prints each block's share. In the CI run at d30788f
+(sar_core, sar_dac and sar_switch extracted, the window timer schematic, the controller as kit
+cells, every kit cell from its extracted layout) it read 1.1303 uW in all, both codes 255:
 
 | Block | Power at 12.5 kS/s | Source |
 |---|---|---|
-| DAC drivers | 416 nW | transistors |
-| Controller | 316 nW | transistors (kit cells) |
+| DAC drivers | 437 nW | transistors, sar_dac extracted |
+| Controller | 344 nW | transistors (kit cells) |
 | Comparator core with its bias mirror | 155 nW | transistors, sar_core extracted |
 | Window timer | 103 nW | transistors |
 | Bias pin (vdd times its current) | 90 nW | transistors |
 | Test-pin buffer | 0.5 nW | transistors |
-| Sampling switch | 0.4 nW | transistors |
+| Sampling switch | 0.6 nW | transistors, sar_switch extracted |
+
+Against 1.0815 uW at 015a38e, with the DAC and the switch still schematics, the DAC drivers
+draw 21 nW more (the extracted wiring on the bit lines and X) and the controller 28 nW more.
 
 The analog blocks' share, split by block from the model's block simulations at typical
 (doc/power_split.png, `make linearity` and `make plots` on the drawn front end, doc/plots.md),
@@ -278,7 +282,8 @@ is 563 nW:
 | Static, other | 0.7 pJ | 9 nW | model |
 
 The model's DAC figure is taken from the plate edges of its block simulation; the DAC's
-supply branch on transistors reads 131 nW more, which these runs do not split further.
+supply branch on transistors (CI run at d30788f) reads 152 nW more, which these runs do not
+split further.
 
 ## Controller
 
@@ -301,15 +306,13 @@ buffers; the transistor benches simulate the Makefile's own synthesis.
 
 Every row of the specification, with its figure and source, from the run named at the top.
 "Extracted" means sar_core, sar_dac and sar_switch simulated from their extracted layouts; the
-window timer and the controller stay schematics. The power rows had no value in that run (its
-power deck was stopped at signoff's 30-minute limit); the power figures in the Power section
-are from the runs they name.
+window timer and the controller stay schematics.
 
 | Row | Limit | Value | Where | Source |
 |---|---|---|---|---|
 | Whole ADC converts code 341 after pd release, typical | at most 1 LSB | 0 LSB | typical | transistors, extracted, controller in Icarus |
 | Eight DC conversions, codes 32 to 480, after trim | at most 2 LSB | 1 LSB | slow, code 32 | transistors, extracted, controller in Icarus |
-| Average power at 12.5 kS/s, typical | at most 3 uW | no value in this run | typical | transistors |
+| Average power at 12.5 kS/s, typical | at most 3 uW (stretch 1.5) | 1.13 uW | typical | transistors, extracted, controller as kit cells |
 | Comparator current with gating over the same comparator held on, typical | at most 0.5 | 0.193 | typical | extracted |
 | Comparator resolves 0.9 mV within the evaluation window (slack) | at least 0 ns | 397 ns | fast | extracted |
 | Comparator input-referred noise, .noise estimate | at most 600 uV | 143 uV | fast | extracted |
@@ -342,7 +345,7 @@ The project's own rows, from the same runs:
 | Current in power-down with the clock running, typical | at most 20 nA | 14.4 nA | typical | transistors, extracted |
 | Same, fast corner, printed | none | 82.6 nA | fast | transistors, extracted |
 | Codes equal to the 2 ns reference (doc/reference_codes.md) | 0 LSB | 0 LSB | every corner | transistors, extracted |
-| Power deck's two codes equal to the reference | 0 LSB | no value in this run | typical | transistors |
+| Power deck's two codes equal to the reference | 0 LSB | 0 LSB | typical | transistors, extracted, controller as kit cells |
 | SNDR at typical without mismatch | at least 49 dB | 53.57 dB | typical | model |
 | Nominal die's trim word against the whole-ADC benches' word | 0 | 0 | typical | extracted |
 

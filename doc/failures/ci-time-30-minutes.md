@@ -9,11 +9,17 @@ drawn and bypass off in every deck where a latch closes (review E7), it takes cl
    simulation without the power run, which signoff stopped at its 30-minute limit; for about
    40 minutes the machine also ran nine 2 ns reference conversions.
 2. The queue, read from that run's folders: signoff starts a configuration's runs in the order
-   of its rows, the locked rows first, eight at a time. The power row is third, behind
-   function and dc_codes' 24 conversions, so the power run, the longest single run, began 38
-   minutes in. Moving the bench entries in signoff/caudal_sar.toml changes nothing, and the
-   locked rows' order is not the project's to change.
-3. RESULT_OF_FINAL_RUN
+   of its rows, the locked rows first, eight at a time (pd_current, whose bench comes fourth in
+   signoff/caudal_sar.toml but whose row is one of the project's, began last). The power row is
+   third, behind function and dc_codes' 24 conversions, so the power run, the longest single
+   run, began 38 minutes in; the locked rows' order is not the project's to change, and with
+   the work spread over eight cores the order moves the end by only a few minutes.
+3. d30788f: the power deck on ngspice's sparse solver in place of KLU, which on the split-supply
+   copy had needed 34 Newton iterations a time point (doc/failures/power-deck-klu-split-
+   supplies.md): the power run finished in 28 CPU-minutes where it had been stopped at 30 wall
+   minutes. The clean-clone `.ci/run` with an empty HOME passed in 54.4 minutes (caudal_sar.toml
+   53.6), 399 CPU-minutes of simulation: convert 182, trim 79, trim_sweep 34, cmp_resolve 29,
+   power 28, model 23, the rest 24. The power run began 23 minutes in and ended last, 52 minutes in; the faults took the last two.
 
 ## Cause
 The work itself, measured on this machine:
