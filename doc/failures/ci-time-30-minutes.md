@@ -19,13 +19,17 @@ drawn and bypass off in every deck where a latch closes (review E7), it takes cl
    supplies.md): the power run finished in 28 CPU-minutes where it had been stopped at 30 wall
    minutes. The clean-clone `.ci/run` with an empty HOME passed in 54.4 minutes (caudal_sar.toml
    53.6), 399 CPU-minutes of simulation: convert 182, trim 79, trim_sweep 34, cmp_resolve 29,
-   power 28, model 23, the rest 24. The power run began 23 minutes in and ended last, 52 minutes in; the faults took the last two.
+   power 28, model 23, the rest 24. The power run began 23 minutes in and ended last, 52
+   minutes in; the faults took the last two.
 
 ## Cause
 The work itself, measured on this machine:
-- One whole-ADC conversion (convert, typical, code 255, 20 ns step limit) takes 175 CPU-seconds
-  of ngspice alone on an idle machine: 13,805 accepted and 4,193 rejected time points, 59,308
-  Newton iterations, 116 of its 165 seconds in device evaluation. The controller runs in
+- One whole-ADC conversion (convert, typical, code 255, 20 ns step limit, the CI run's deck run
+  by hand with one thread) takes 175 CPU-seconds of ngspice on an otherwise idle machine:
+  13,805 accepted and 4,193 rejected time points, 59,308 Newton iterations, 116 of its 165
+  seconds of analysis in device evaluation. About half the points of a decision cycle fall
+  within 100 ns of the clock's two edges (about 270 and 300 in the cycle from 45 to 50 us),
+  where the steps fall to a few picoseconds. The controller runs in
   Icarus; the deck has 688 MOSFETs, 428 of them in the extracted sar_core, and about 360 of
   those are the trim word's thermometer decoder (73 kit cells) and its switches, which hold
   still through every conversion but are evaluated at every iteration without bypass.
@@ -35,15 +39,16 @@ The work itself, measured on this machine:
 - The rows fix the number of runs: 24 conversions (dc_codes, model_agree), 61 trims
   (offset_trimmed at three corners with 20 samples, and the nominal die), 11 model runs (sndr
   at slow with 10 samples, sndr_typical), 3 trim sweeps, 3 cmp_resolve runs and the power run,
-  which alone takes about 25 CPU-minutes of ngspice for its two conversions with the
-  controller as kit cells.
-In all about 250 CPU-minutes on an idle core, so about 50 minutes of this machine however the
-runs are ordered.
+  which alone takes about 12 CPU-minutes of ngspice for its two conversions with the
+  controller as kit cells (28 in CI).
+The 399 CPU-minutes of CI are about 260 of one core running alone, so about 50 minutes of this
+machine however the runs are ordered.
 
 ## What would fix it
-Fewer devices evaluated at each step of the front-end decks. The trim decoder is more than
-half of the MOSFETs in every whole-ADC and front-end deck and does nothing between trims; a
-trim array whose word drives its switches without a decoder of kit cells, or one with far
-fewer gates, would cut every such deck by roughly a third. That is a change to the drawn core,
-whose redraw by intent (review E6) is the next step; until then ci_time stays in
-signoff/pending.
+Fewer devices evaluated at each step of the front-end decks. The trim decoder is more than half
+of the MOSFETs in every front-end deck and every whole-ADC deck whose controller runs in
+Icarus, and does nothing between trims; a trim array whose word drives its switches without a
+decoder of kit cells, or one with far fewer gates, would take about half of the device
+evaluation, which is about 70 % of a run, out of every such deck (an estimate from the device
+counts, not a measurement). That is a change to the drawn core, whose redraw by intent (review
+E6) is the next step; until then ci_time stays in signoff/pending.

@@ -6,7 +6,8 @@ stopped it at its 30-minute limit, and run alone it had used 25.7 CPU-minutes wi
 finishing; at 015a38e, with the DAC and the switch still schematics, it had taken 19.5.
 
 The deck of that CI run, copied and cut to its first 0.15 us (power-down held, no clock edge),
-with `rusage all` after the transient, on this machine beside other runs:
+with `rusage all` after the transient, run by hand with one thread and without signoff's
+start-up file (which adds ngbehavior=hsa), on this machine beside other runs:
 
 | deck | solver | transient iterations | time points (rejected) | analysis |
 |---|---|---|---|---|
@@ -30,3 +31,6 @@ whole deck then ran in 745 CPU-seconds of ngspice (13,092 accepted and 4,179 rej
 and 1.1295 uW: 1.0390 from vdd and 0.0905 at the bias pin; DAC drivers 0.4375, controller
 0.3436, core 0.1551, window timer 0.1018 (sar_core, sar_dac and sar_switch extracted, the deck
 of ef0d258 with only its solver changed).
+
+In the clean-clone CI run at d30788f, with signoff's own settings and beside the other runs,
+the power deck read 255 twice and 1.1303 uW in 28 CPU-minutes.
