@@ -26,8 +26,9 @@ caudal_sar power: start held high, one settling conversion and one measured, 12.
 * (doc/failures/whole-adc-bypass-latch.md).
 * The matrix is solved by ngspice's own sparse solver, not KLU: on this copy, whose block
 * supplies pass through zero-volt sources, KLU needed 34 Newton iterations a time point and
-* 150 s for the first 0.15 us, the sparse solver 2 and 1 s; the whole deck then takes about
-* 12 CPU-minutes (doc/failures/power-deck-klu-split-supplies.md).
+* 150 s for the first 0.15 us, the sparse solver 2 and 1 s; the whole deck then took
+* 12 CPU-minutes run alone and 28 beside the other CI runs
+* (doc/failures/power-deck-klu-split-supplies.md).
 .options reltol=1e-4 cshunt=1e-16 bypass=0
 
 * MACRO

@@ -75,7 +75,7 @@ def record(results, corners, commit, date, drawn=()):
     lines = [
         "# Crossings",
         "",
-        f"Written by tools/crossings.py from `make crossings` at commit {commit}, {date}.",
+        f"Written by tools/crossings.py (`make crossings`) at commit {commit}, {date}.",
         "The blocks as signoff/caudal_sar.toml lists them at that commit: those with a layout",
         f"({', '.join(drawn) or 'none'}) from their extracted layouts, the rest from their",
         "schematics; no mismatch. Limits are the sign-off rows' where a row exists; elsewhere the",

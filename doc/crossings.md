@@ -1,6 +1,6 @@
 # Crossings
 
-Written by tools/crossings.py from `make crossings` at commit 35406df, 2026-12-26.
+Written by tools/crossings.py (`make crossings`) at commit 35406df, 2026-12-26.
 The blocks as signoff/caudal_sar.toml lists them at that commit: those with a layout
 (sar_switch, sar_dac, sar_core) from their extracted layouts, the rest from their
 schematics; no mismatch. Limits are the sign-off rows' where a row exists; elsewhere the

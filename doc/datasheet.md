@@ -13,8 +13,7 @@ Every figure names its source (the real-number model, a schematic simulation, or
 of the extracted layout) and the run that made it. Unless a line says otherwise, the run is
 `signoff run` on the four configurations in signoff/ of the clean-clone CI run at commit
 d30788f (2026-12-26), in which all four ended SIGNOFF PASS. Three blocks are drawn and every
-bench simulates them from their
-extracted layouts: the comparator with its trim array and bias mirror (sar_core), the
+bench simulates them from their extracted layouts: the comparator with its trim array and bias mirror (sar_core), the
 capacitor array with its drivers (sar_dac) and the sampling switch (sar_switch). The window
 timer and the controller are simulated from their schematics with every kit cell from its own
 extracted layout, and the wires between blocks are estimates. In the whole-ADC correctness
@@ -260,15 +259,16 @@ cells, every kit cell from its extracted layout) it read 1.1303 uW in all, both 
 | Block | Power at 12.5 kS/s | Source |
 |---|---|---|
 | DAC drivers | 437 nW | transistors, sar_dac extracted |
-| Controller | 344 nW | transistors (kit cells) |
+| Controller | 344 nW | transistors, kit cells from their extracted layouts |
 | Comparator core with its bias mirror | 155 nW | transistors, sar_core extracted |
-| Window timer | 103 nW | transistors |
+| Window timer | 103 nW | transistors, schematic with its kit cells extracted |
 | Bias pin (vdd times its current) | 90 nW | transistors |
-| Test-pin buffer | 0.5 nW | transistors |
+| Test-pin buffer | 0.5 nW | transistors, kit cell from its extracted layout |
 | Sampling switch | 0.6 nW | transistors, sar_switch extracted |
 
 Against 1.0815 uW at 015a38e, with the DAC and the switch still schematics, the DAC drivers
-draw 21 nW more (the extracted wiring on the bit lines and X) and the controller 28 nW more.
+draw 21 nW more and the controller 28 nW more; these runs do not show which capacitance or
+edge accounts for either.
 
 The analog blocks' share, split by block from the model's block simulations at typical
 (doc/power_split.png, `make linearity` and `make plots` on the drawn front end, doc/plots.md),

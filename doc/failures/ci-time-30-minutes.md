@@ -13,7 +13,8 @@ drawn and bypass off in every deck where a latch closes (review E7), it takes cl
    signoff/caudal_sar.toml but whose row is one of the project's, began last). The power row is
    third, behind function and dc_codes' 24 conversions, so the power run, the longest single
    run, began 38 minutes in; the locked rows' order is not the project's to change, and with
-   the work spread over eight cores the order moves the end by only a few minutes.
+   the work spread over eight cores the order would move the end by a few minutes at most (an
+   estimate from the runs' CPU times, not tried).
 3. d30788f: the power deck on ngspice's sparse solver in place of KLU, which on the split-supply
    copy had needed 34 Newton iterations a time point (doc/failures/power-deck-klu-split-
    supplies.md): the power run finished in 28 CPU-minutes where it had been stopped at 30 wall
