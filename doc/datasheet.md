@@ -138,7 +138,10 @@ cycle 14 decides at the wrap, so start held high gives exactly one conversion ev
 | start rising to the sampling edge (smp rising), idle controller | more than 2 and at most 3 clock periods (10 to 15 us) | RTL bench, 48 rises at seeded phases |
 | start rising to the end of sampling (smp falling) | 6 to 7 clock periods | same |
 | shortest start pulse | 1 clock period | design |
-| pd falling to the first sampling edge, start held high | 20.3 us (the clock gate opens at the third rising edge, the synchroniser takes two more) | `function` bench |
+| pd falling to the first sampling edge, start held high | 4 to 5 clock periods (20 to 25 us), by pd's phase against clk: the clock gate opens at the third rising edge after pd falls and the synchroniser takes two more | design |
+
+The `function` bench releases pd 0.3 us before a rising clock edge, so at its own phase the
+first sampling edge comes 20.3 us after pd falls.
 
 The logic bench drives start at seeded random phases against clk, a third of its rises within
 1 ns after a rising edge and a third within 1 ns before one, and checks every conversion's code
@@ -301,6 +304,11 @@ The kit's libraries stop at 1.60 V (slow) and 1.95 V (fast), so the flow's corne
 outside the specification's 1.62 V and inside its 1.98 V. The routed controller is 60 x 60 um
 (doc/sar_ctrl_layout.png). The flow synthesises the RTL itself and adds clock, port and hold
 buffers; the transistor benches simulate the Makefile's own synthesis.
+
+Simulated as kit-cell transistors in ngspice, the controller needs reltol 1e-4 or tighter, as
+the project's decks set it. At ngspice's default of 1e-3 it fails at the fast corner: its
+flip-flops pass data in one clock edge and the cycle counter skips states, so sampling is cut
+short and the codes come out wrong.
 
 ## Results
 
